@@ -1,6 +1,7 @@
 summing-node leakage against the output level
 
 .include ../spice/integrator.spice
+.include ../spice/ota_core.spice
 
 vdd vdd 0 {vdd}
 vfast fast 0 0

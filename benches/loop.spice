@@ -1,6 +1,7 @@
 integrator loop margins, gain, noise and supply current
 
 .include ../spice/integrator.spice
+.include ../spice/ota_core.spice
 
 .param fast=0 rst_on=0 sh_on=1 sj_on=0 level=0.8
 

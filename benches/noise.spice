@@ -1,6 +1,7 @@
 input-referred noise, integrator and sample path in track, follower on its column
 
 .include ../spice/integrator.spice
+.include ../spice/ota_core.spice
 
 vdd vdd 0 {vdd}
 vfast fast 0 0

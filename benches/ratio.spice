@@ -1,6 +1,7 @@
 low-to-high gain ratio from two forced-gain ramps
 
 .include ../spice/integrator.spice
+.include ../spice/ota_core.spice
 
 .param low=0 iramp=10n
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 charge error across the gain switch
 
 .include ../spice/integrator.spice
+.include ../spice/ota_core.spice
 
 .param speed=0
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ import pathlib
 import re
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LEVELS = ("integrator.spice", "wardscan.spice")
+LEVELS = ("ota_core.spice", "integrator.spice", "wardscan.spice")
 
 
 def channel_deck(template, header, netlist, folder, parameters):
