@@ -114,6 +114,11 @@ xamp vdd vss inp inn drive ibp_ota ibn_ota ibp_bst ibn_bst gate_n gate_p fold_o 
 xboost_n vdd vss fold_o boost_n_out ibn_bst boost_n
 xboost_p vdd vss top_o boost_p_out ibp_bst boost_p
 xswitches vdd vss inp inn out units rst rstb sh shb sj sjb ota_switches
+xw_inn inn vss cparasitic c=10f
+xw_out out vss cparasitic c=10f
+xw_fold_o fold_o vss cparasitic c=5f
+xw_gate_n gate_n vss cparasitic c=10f
+xw_gate_p gate_p vss cparasitic c=10f
 .ends
 
 * comparator preamp in auto-zero

@@ -8,8 +8,6 @@ xin drain ib in vss sg13_hv_nmos w=2u l=0.5u              ; common gate, draws 2
 xmirror drain drain vdd vdd sg13_hv_pmos w=2u l=1u             ; short l keeps the mirror pole above the booster crossover
 xpull out drain vdd vdd sg13_hv_pmos w=2u l=1u                 ; matches xmirror
 xsink out ib vss vss sg13_hv_nmos w=1u l=5u                    ; matches the reference, sets the output current
-
-xw_out out vss cparasitic c=5f
 .ends
 
 .subckt boost_p vdd vss in out ib
@@ -22,6 +20,4 @@ xin drain ib in vdd sg13_hv_pmos w=4u l=0.5u              ; common gate, draws 2
 xmirror drain drain vss vss sg13_hv_nmos w=1u l=2u             ; short l keeps the mirror pole above the booster crossover
 xpull out drain vss vss sg13_hv_nmos w=1u l=2u                 ; matches xmirror
 xsource out ib vdd vdd sg13_hv_pmos w=1u l=2.5u                ; matches the reference, sets the output current
-
-xw_out out vss cparasitic c=5f
 .ends

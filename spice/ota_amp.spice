@@ -31,10 +31,7 @@ xtop_o top_o mirror vdd vdd sg13_hv_pmos w=4u l=1u             ; as xtop_d
 xcomp_n gate_n vss cap_cmim w=6.5u l=6.5u                         ; booster crossover near 45 MHz, under 0.4 of the mirror pole
 xcomp_p vdd gate_p cap_cmim w=5u l=5u                          ; sets the pmos booster crossover, as xcomp_n
 
-* wire loads
+* inner wire loads, until the cell is drawn
 xw_fold_d fold_d vss cparasitic c=5f
-xw_fold_o fold_o vss cparasitic c=5f
 xw_mirror mirror vss cparasitic c=5f
-xw_gate_n gate_n vss cparasitic c=5f
-xw_gate_p gate_p vss cparasitic c=5f
 .ends
