@@ -1,4 +1,4 @@
-.subckt switch_driver vdd vss in a ab b bb
+.subckt switch_driver vdd vss in a ab b bb a_copy
 
 * input inverter
 xpi inb in vdd vdd sg13_hv_pmos w=1u l=0.45u                   ; minimum inverter for the b side
@@ -34,9 +34,14 @@ xnb3 bb braw vss vss sg13_hv_nmos w=2u l=0.45u                 ; as xna3
 xpb4 b bb vdd vdd sg13_hv_pmos w=8u l=0.45u                    ; as xpa4
 xnb4 b bb vss vss sg13_hv_nmos w=4u l=0.45u                    ; as xna4
 
+* a second copy of a on its own wire, for small loads kept away from a's route
+xpa5 a_copy ab vdd vdd sg13_hv_pmos w=1u l=0.45u
+xna5 a_copy ab vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * wire loads
 xw1 ad1 vss cparasitic c=3f
 xw2 adel vss cparasitic c=3f
 xw3 bd1 vss cparasitic c=3f
 xw4 bdel vss cparasitic c=3f
+xw5 a_copy vss cparasitic c=5f
 .ends

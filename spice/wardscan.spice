@@ -38,13 +38,13 @@ xls10 vddd vdd vss b_gain gain gainb level_shift
 xls11 vddd vdd vss b_fast fast fastb level_shift
 
 * non-overlapping pairs
-xdrv_gain vdd vss gain sh shb sj sjb switch_driver
-xdrv_r vdd vss track_in_r hold_r holdb_r track_r trackb_r switch_driver
-xdrv_s vdd vss track_in_s hold_s holdb_s track_s trackb_s switch_driver
+xdrv_gain vdd vss gain sh shb sj sjb sh_mid switch_driver
+xdrv_r vdd vss track_in_r hold_r holdb_r track_r trackb_r spare_r switch_driver
+xdrv_s vdd vss track_in_s hold_s holdb_s track_s trackb_s spare_s switch_driver
 
 * analog channel
 xbias vdd vss fast fastb ibp_ota ibn_ota ibp_bst ibn_bst ibp_cmp ibp_sh bias_gen
-xint vdd vss vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb integrator
+xint vdd vss vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb sh_mid integrator
 xcmp vdd vss out vth az azb sel selb strobe strobeb ibp_cmp q qb comparator
 xdown vdd vddd vss q cmp_core down_shift
 xsh vdd vss out vref vclamp clamp_r clampb_r track_r trackb_r hold_r holdb_r
