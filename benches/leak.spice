@@ -24,28 +24,49 @@ vsh sh 0 {vdd*(1 - low)}
 vshb shb 0 {vdd*low}
 vsj sj 0 {vdd*low}
 vsjb sjb 0 {vdd*(1 - low)}
-xint vdd 0 vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb integrator
+xint vdd 0 vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb sh integrator
 
 .options abstol=1e-16 reltol=1e-6
 .control
 * one thread a run, since the benches share the cores
 set num_threads=1
 save i(vhold)
-dc vout 0.8 2.25 0.05
-let excess_high = vecmax(abs(i(vhold) - 150f))
-let mean_high = mean(i(vhold) - 150f)
-alterparam low=1
-reset
-dc vout 0.8 2.25 0.05
-let excess_low = vecmax(abs(i(vhold) - 150f))
-let mean_low = mean(i(vhold) - 150f)
-let excess_high = dc1.excess_high
-let island_high_pa = 1e12*dc1.mean_high
-let island_low_pa = 1e12*mean_low
-let excess_pa = 1e12*excess_high
-if excess_low gt excess_high
-  let excess_pa = 1e12*excess_low
+
+* each gain state swept up and then down
+foreach state 0 1
+  alterparam low=$state
+  reset
+  dc vout 0.8 2.25 0.05
+  let excess = vecmax(abs(i(vhold) - 150f))
+  let average = mean(i(vhold) - 150f)
+  dc vout 2.25 0.8 -0.05
+  let excess = vecmax(abs(i(vhold) - 150f))
+  let average = mean(i(vhold) - 150f)
 end
-print excess_pa island_high_pa island_low_pa
+
+* A solution carried on from a point that met the tolerances only loosely shifted the whole
+* rest of a sweep (40 pA on an extraction with every finger its own device), so the two
+* directions must agree before any figure is printed.
+let path_pa = 1e12*abs(dc1.average - dc2.average)
+if 1e12*abs(dc3.average - dc4.average) gt path_pa
+  let path_pa = 1e12*abs(dc3.average - dc4.average)
+end
+let excess_pa = 1e12*dc1.excess
+if 1e12*dc2.excess gt excess_pa
+  let excess_pa = 1e12*dc2.excess
+end
+if 1e12*dc3.excess gt excess_pa
+  let excess_pa = 1e12*dc3.excess
+end
+if 1e12*dc4.excess gt excess_pa
+  let excess_pa = 1e12*dc4.excess
+end
+let island_high_pa = 1e12*dc1.average
+let island_low_pa = 1e12*dc3.average
+if path_pa lt 0.02
+  print excess_pa island_high_pa island_low_pa path_pa
+else
+  echo leak: the sweeps up and down differ by $&path_pa pA, no figures printed
+end
 .endc
 .end

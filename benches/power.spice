@@ -1,11 +1,16 @@
-wardscan supply power over one fast frame
+wardscan supply power over one dark fast frame
 
-.param iphoto=20n speed=1 force_high=0 force_low=0
+* A dark frame never trips, so the comparator is strobed all through, which is the worst case.
+* The sequencer runs in Icarus and draws nothing here, so its own power is not counted.
+* The vddd supply carries only the kit's buffers and the level shifters' input side.
+.param iphoto=0 speed=1 force_high=0 force_low=0
 
-* supplies on at time zero, every node from zero but the bias generator's, which skips its start-up
+* Supplies are on at time zero, and every node starts from zero but the bias generator's, which skips
+* its start-up, and the references, island and out, which start at their reset levels. From zero they
+* stalled the fast corner's first 0.2 us under trtol 3.
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
-.ic v(xdut.xbias.nb)=0.8 v(xdut.xbias.pb)={vdd-0.95}
+.ic v(xdut.xbias.nb)=0.8 v(xdut.xbias.pb)={vdd-0.95} v(vref)=0.8 v(vth)=1.8 v(vclamp)=1.5 v(island)=0.8 v(xdut.out)=0.8
 
 * references through their source impedance
 vref_source vref_in 0 0.8
@@ -49,9 +54,10 @@ rflag flag 0 1meg
 * one thread a run, since the benches share the cores
 set num_threads=1
 save i(vdd) i(vddd) v(vdd) v(vddd)
-* XSPICE cuts trtol to 1 once A devices are present; 3 takes about a quarter less time
+* XSPICE cuts trtol to 1 once A devices are present, and 3 takes about a quarter less time.
+* Clock edges that move no analog node set no time point, so the largest step is 125 ns.
 set xtrtol=3
-tran 5n 104u 0 23n uic
+tran 5n 104u 0 125n uic
 meas tran supply_a avg i(vdd) from=3u to=103u
 meas tran core_a avg i(vddd) from=3u to=103u
 meas tran supply_v avg v(vdd) from=3u to=103u

@@ -27,8 +27,8 @@ xbuf3 fast_core fast_logic vddd 0 sg13g2_buf_1
 xls1 vddd vdd 0 rst_core rst rstb level_shift
 xls2 vddd vdd 0 gain_core gain gainb level_shift
 xls3 vddd vdd 0 fast_core fast fastb level_shift
-xdrv vdd 0 gain sh shb sj sjb switch_driver
-xint vdd 0 vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb integrator
+xdrv vdd 0 gain sh shb sj sjb sh_mid switch_driver
+xint vdd 0 vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb sh_mid integrator
 
 * the comparator's input capacitor stays on out
 xcin out vth_node cap_cmim w=11.5u l=11.5u
@@ -41,14 +41,15 @@ vth_bench vth_node 0 1.8
 * one thread a run, since the benches share the cores
 set num_threads=1
 save v(out)
-tran 5n 50u 0 20n uic
+* a 125 ns largest step moved the ratio by under 0.001 % from 20 ns and took 40 % less time
+tran 5n 50u 0 125n uic
 meas tran high_start find v(out) at=20u
 meas tran high_end find v(out) at=50u
 let slope_high = (high_end - high_start)/30u/10n
 alterparam low=1
 alterparam iramp=320n
 reset
-tran 5n 50u 0 20n uic
+tran 5n 50u 0 125n uic
 meas tran low_start find v(out) at=20u
 meas tran low_end find v(out) at=50u
 let slope_low = (low_end - low_start)/30u/320n

@@ -28,14 +28,15 @@ xbuf3 fast_core fast_logic vddd 0 sg13g2_buf_1
 xls1 vddd vdd 0 rst_core rst rstb level_shift
 xls2 vddd vdd 0 gain_core gain gainb level_shift
 xls3 vddd vdd 0 fast_core fast fastb level_shift
-xdrv vdd 0 gain sh shb sj sjb switch_driver
-xint vdd 0 vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb integrator
+xdrv vdd 0 gain sh shb sj sjb sh_mid switch_driver
+xint vdd 0 vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb sh_mid integrator
 xcin out vth_node cap_cmim w=11.5u l=11.5u
 vth_bench vth_node 0 1.8
 
 * every node from zero but the bias generator's, which skips its start-up; the operating point fails
 .ic v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.95}
-.options reltol=1e-6 vntol=1e-9 abstol=1e-16 chgtol=1e-20
+* abstol at 1e-13 moved either error by under 3 aC from 1e-16 and took a third of the time
+.options reltol=1e-6 vntol=1e-9 abstol=1e-13 chgtol=1e-20
 .control
 * one thread a run, since the benches share the cores
 set num_threads=1

@@ -42,9 +42,21 @@ module wardscan_seq (
         return value >= low && value <= high;
     endfunction
 
+    // strobe starts every 8 cycles up to 128 cycles after reset opens, then 8 to each doubling of
+    // that time, so a trip lands within an eighth of the crossing time; one more start at the end
+    function automatic logic strobe_start(input logic [11:0] elapsed, input logic [11:0] final_start);
+        logic [11:0] spacing;
+        spacing = 12'd8;
+        for (int position = 7; position < 12; position++)
+            if (elapsed[position])
+                spacing = 12'd1 << (position - 3);
+        strobe_start = elapsed >= 12'd16 && elapsed <= final_start
+                       && ((elapsed & (spacing - 12'd1)) == 12'd0 || elapsed == final_start);
+    endfunction
+
     // phase decode, one cycle ahead so every control leaves a register
     logic rst_d, az_d, cmp_sel_d, read_d, clamp_r_d, track_r_d, clamp_s_d, track_s_d, strobe_d;
-    logic [11:0] strobe_offset;
+    logic [11:0] elapsed;
     logic        accept;
 
     always_comb begin
@@ -57,8 +69,8 @@ module wardscan_seq (
             track_r_d = in_window(next_count, 30, 45);
             clamp_s_d = in_window(next_count, 780, 796);
             track_s_d = in_window(next_count, 782, 797);
-            strobe_offset = next_count - 12'd48;
-            strobe_d = in_window(next_count, 48, 769) && strobe_offset[2:1] == 2'b00;
+            elapsed = next_count - 12'd32;
+            strobe_d = strobe_start(elapsed, 12'd736) || strobe_start(elapsed - 12'd1, 12'd736);
         end else begin
             rst_d = in_window(next_count, 0, 63);
             az_d = in_window(next_count, 0, 51);
@@ -68,8 +80,8 @@ module wardscan_seq (
             track_r_d = in_window(next_count, 56, 77);
             clamp_s_d = in_window(next_count, 3180, 3196);
             track_s_d = in_window(next_count, 3182, 3197);
-            strobe_offset = next_count - 12'd80;
-            strobe_d = in_window(next_count, 80, 3169) && strobe_offset[2:1] == 2'b00;
+            elapsed = next_count - 12'd64;
+            strobe_d = strobe_start(elapsed, 12'd3104) || strobe_start(elapsed - 12'd1, 12'd3104);
         end
     end
 

@@ -52,25 +52,51 @@ def test_garbled_spectrum_fails(tmp_path, text):
         noise.read_columns(path, 2)
 
 
+SPECTRA = {
+    "transfer.txt": None,
+    "follower.txt": 0.8,
+    "hold_noise.txt": 3e-9,
+    "column_noise.txt": 7e-9,
+}
+TRANSFER_CAPACITANCE = 0.85e-12
+
+
+def write_known_files(folder, leave_out=None):
+    frequency = np.logspace(0, 8, 161)
+    for name, density in SPECTRA.items():
+        if name == leave_out:
+            continue
+        if density is None:
+            values = 1 / (2 * np.pi * frequency * TRANSFER_CAPACITANCE)
+        else:
+            values = np.full_like(frequency, density)
+        write_spectrum(folder / name, frequency, values)
+    return frequency[0], frequency[-1]
+
+
 def test_input_electrons_from_known_files(tmp_path):
-    frequency = np.logspace(0, 8, 161)
-    capacitance = 0.85e-12
-    impedance = 1 / (2 * np.pi * frequency * capacitance)
-    write_spectrum(tmp_path / "transfer.txt", frequency, impedance)
-    write_spectrum(tmp_path / "follower.txt", frequency, np.full_like(frequency, 0.8))
-    write_spectrum(tmp_path / "hold_noise.txt", frequency, np.full_like(frequency, 1e-12))
-    write_spectrum(tmp_path / "column_noise.txt", frequency, np.full_like(frequency, 1e-12))
+    low, high = write_known_files(tmp_path)
+    electrons = noise.input_electrons(tmp_path)
 
-    electrons = noise.input_electrons(tmp_path, 27.0)
-    volts_per_electron = noise.ELECTRON / capacitance
-    hold = math.sqrt(2 * noise.BOLTZMANN * 300.15 / noise.HOLD_CAPACITANCE) / volts_per_electron
-    assert electrons["hold_ktc"] == pytest.approx(hold, rel=1e-3)
-    assert electrons["input"] > electrons["hold_ktc"]
+    # white noise through two samples is 2 S (band) less a ripple that the window's sines leave
+    window = noise.WINDOW
+    track = SPECTRA["hold_noise.txt"] ** 2 * (2 * (high - low) - (np.sin(2 * np.pi * high * window)
+                                                                  - np.sin(2 * np.pi * low * window)) / (np.pi * window))
+    read = SPECTRA["column_noise.txt"] ** 2 * (high - low) / SPECTRA["follower.txt"] ** 2
+    volts_per_electron = noise.ELECTRON / TRANSFER_CAPACITANCE
+    expected = {
+        "track": math.sqrt(track) / volts_per_electron,
+        "read": math.sqrt(read) / volts_per_electron,
+        "shot": math.sqrt((noise.DARK_CURRENT + noise.LEAKAGE_LIMIT) * window / noise.ELECTRON),
+    }
+    expected["input"] = math.sqrt(sum(value ** 2 for value in expected.values()))
+    assert set(electrons) == set(expected)
+    for name, value in expected.items():
+        assert electrons[name] == pytest.approx(value, rel=0.01), name
 
 
-def test_input_electrons_fails_without_transfer(tmp_path):
-    frequency = np.logspace(0, 8, 161)
-    write_spectrum(tmp_path / "hold_noise.txt", frequency, np.full_like(frequency, 1e-12))
-    write_spectrum(tmp_path / "column_noise.txt", frequency, np.full_like(frequency, 1e-12))
+@pytest.mark.parametrize("missing", sorted(SPECTRA))
+def test_input_electrons_fails_without_each_file(tmp_path, missing):
+    write_known_files(tmp_path, leave_out=missing)
     with pytest.raises(ValueError, match="missing"):
-        noise.input_electrons(tmp_path, 27.0)
+        noise.input_electrons(tmp_path)

@@ -89,9 +89,10 @@ def test_an_alternative_that_changes_nothing_fails(tmp_path, monkeypatch):
 
 
 def test_other_settings_come_from_the_deck_itself():
-    deck = "title\n.control\nset xtrtol=3\ntran 5n 408u 0 23n uic\n.endc\n"
-    first = "set xtrtol=3\ntran 5n 408u 0 23n uic"
-    assert channel.other_settings(deck) == [(first, "set xtrtol=1\ntran 5n 408u 0 23n uic"),
+    deck = "title\n.control\nset xtrtol=3\ntran 5n 408u 0 125n uic\n.endc\n"
+    first = "set xtrtol=3\ntran 5n 408u 0 125n uic"
+    assert channel.other_settings(deck) == [(first, "set xtrtol=1\ntran 5n 408u 0 125n uic"),
+                                            (first, "set xtrtol=1\ntran 5n 408u 0 23n uic"),
                                             (first, "set xtrtol=1\ntran 5n 408u 0 37n uic")]
     assert channel.run_length_us(deck) == 408
 
@@ -100,11 +101,11 @@ def test_a_deck_without_its_transient_lines_is_refused():
     with pytest.raises(ValueError, match="tran"):
         channel.other_settings("title\n.control\nset xtrtol=3\ntran 5n 408u uic\n.endc\n")
     with pytest.raises(ValueError, match="xtrtol"):
-        channel.other_settings("title\n.control\ntran 5n 408u 0 23n uic\n.endc\n")
+        channel.other_settings("title\n.control\ntran 5n 408u 0 125n uic\n.endc\n")
 
 
 def test_a_deck_with_other_first_settings_is_refused():
-    with pytest.raises(ValueError, match="23n"):
-        channel.other_settings("title\n.control\nset xtrtol=3\ntran 5n 408u 0 50n uic\n.endc\n")
+    with pytest.raises(ValueError, match="125n"):
+        channel.other_settings("title\n.control\nset xtrtol=3\ntran 5n 408u 0 23n uic\n.endc\n")
     with pytest.raises(ValueError, match="xtrtol=3"):
-        channel.other_settings("title\n.control\nset xtrtol=7\ntran 5n 408u 0 23n uic\n.endc\n")
+        channel.other_settings("title\n.control\nset xtrtol=7\ntran 5n 408u 0 125n uic\n.endc\n")

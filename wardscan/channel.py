@@ -26,7 +26,7 @@ def channel_deck(template, header, netlist, folder, parameters):
 
 
 # trtol under XSPICE and largest step, first attempt first
-SETTINGS = (("3", "23n"), ("1", "23n"), ("1", "37n"))
+SETTINGS = (("3", "125n"), ("1", "125n"), ("1", "23n"), ("1", "37n"))
 TRANSIENT = re.compile(r"(?m)^set xtrtol=(\d+)\ntran 5n (\d+)u 0 (\d+n) uic$")
 
 
@@ -43,7 +43,8 @@ def run_length_us(deck):
 
 
 def other_settings(deck):
-    """Second and third attempts for a run that stops on "timestep too small": the same run at a tighter trtol or step."""
-    # every stall seen so far came in the few nanoseconds after a strobe or clock edge, and moving every timepoint cleared it
+    """Later attempts for a run that stops on "timestep too small": the same run at a tighter trtol or step."""
+    # Stalls came at start-up near 0.19 us at the fast corner under trtol 2 or 3, and in the few nanoseconds
+    # after a strobe or clock edge. Trtol 1 cleared the first, and a 23 ns or 37 ns step the others.
     lines, stop = transient_lines(deck)
     return [(lines, f"set xtrtol={trtol}\ntran 5n {stop:.0f}u 0 {step} uic") for trtol, step in SETTINGS[1:]]

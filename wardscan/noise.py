@@ -5,10 +5,8 @@ import sys
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 WINDOW = 3120 * 125e-9
-HOLD_CAPACITANCE = 2e-12
 DARK_CURRENT = 150e-15
 LEAKAGE_LIMIT = 1e-12
 
@@ -69,16 +67,15 @@ def band_variance(frequency, density):
     return np.trapezoid(np.asarray(density, dtype=float) ** 2, frequency)
 
 
-def input_electrons(folder, temperature_c):
+def input_electrons(folder):
     folder = pathlib.Path(folder)
-    kelvin = temperature_c + 273.15
     transfer = read_columns(folder / "transfer.txt", 2)
     follower = read_columns(folder / "follower.txt", 2)
     hold = read_columns(folder / "hold_noise.txt", 2)
     column = read_columns(folder / "column_noise.txt", 2)
 
-    # volts at the hold capacitor per electron on the island, from the low-frequency transfer
-    # the band between the bench inductor's corner and the sample resistor's pole
+    # volts across the hold capacitor per electron on the island, and the read path's gain from
+    # the hold node to the column, both from the band between the bench inductor's corner and R_s C_h
     frequency, impedance = transfer[:, 0], transfer[:, 1]
     low = (frequency >= 0.1 / WINDOW) & (frequency <= 10.0 / WINDOW)
     follower_low = (follower[:, 0] >= 0.1 / WINDOW) & (follower[:, 0] <= 10.0 / WINDOW)
@@ -89,10 +86,11 @@ def input_electrons(folder, temperature_c):
     if volts_per_electron <= 0 or gain <= 0:
         raise ValueError("the transfer run gives no gain")
 
+    # the tracking spectrum holds the hold capacitor's kT/C with the OTA's noise, since the clamp,
+    # track switch and R_s are all in that run, so no separate kT/C term is added
     terms = {
-        "ota": cds_variance(hold[:, 0], hold[:, 1], WINDOW),
-        "hold_ktc": 2 * BOLTZMANN * kelvin / HOLD_CAPACITANCE,
-        "follower": band_variance(column[:, 0], column[:, 1]) / gain ** 2,
+        "track": cds_variance(hold[:, 0], hold[:, 1], WINDOW),
+        "read": band_variance(column[:, 0], column[:, 1]) / gain ** 2,
         "shot": (DARK_CURRENT + LEAKAGE_LIMIT) * WINDOW / ELECTRON * volts_per_electron ** 2,
     }
     electrons = {name: math.sqrt(value) / volts_per_electron for name, value in terms.items()}
@@ -102,9 +100,7 @@ def input_electrons(folder, temperature_c):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        electrons = input_electrons(folder, temperature)
+        electrons = input_electrons(os.environ["SIGNOFF_DIR"])
     except (KeyError, ValueError) as error:
         print(f"noise extractor error: {error}")
         return 1

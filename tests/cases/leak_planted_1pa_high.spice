@@ -1,0 +1,3 @@
+* known answer: an extra 1 pA drawn from the island in high gain only, which the leak bench
+* must read as 1.00 pA of excess
+iplanted island 0 {1p*(1 - low)}

@@ -79,9 +79,11 @@ Counts are cycles of the 8 MHz clock from the start of a frame.
 | cmp_sel (comparator input on OUT) | 54 to 3199 | 22 to 799 |
 | read (row select, previous frame) | 0 to 31 | 0 to 19 |
 | clamp_r, track_r (reset-level sample) | 48 to 76, 56 to 77 | 21 to 44, 30 to 45 |
-| strobe, 2 cycles in every 8, until the gain switches | 80 to 3169 | 48 to 769 |
+| strobe starts, each 2 cycles long, until the gain switches | every 8 cycles from 80, every 16 from 192, 32 from 320, 64 from 576, 128 from 1088, 256 from 2112 to 3136, and 3168 | every 8 from 48, 16 from 160, 32 from 288, 64 from 544 to 736, and 768 |
 | clamp_s, track_s (signal sample), gain flag latched at 3181 or 781 | 3180 to 3196, 3182 to 3197 | 780 to 796, 782 to 797 |
 | frame, sample spacing | 3200 (400 us), 390 us | 800 (100 us), 94 us |
+
+The strobe spacing grows with the time since reset opened, eight strobes to each doubling of it, so that a current crossing the threshold at a time t after reset opens is judged within t/8 and the overshoot stays a fixed share of the 1.0 V threshold. OUT passes the threshold by at most 1.0 V times (1/8 + 3.4 cycles/t): 0.15 V in the worst case, a crossing just after the strobe 128 cycles after reset opens (about 48 nA on the smallest capacitors), and 0.10 V at 81 nA, which crosses 9.4 us after reset opens on the smallest capacitors. Both stay within the 0.45 V between the threshold and the top of OUT's range. The 3.4 cycles allow for the two-stage synchroniser, the gain register, and the shifter and driver, and the frame bench measures 378 ns (3.0 cycles) from the deciding strobe to the joined units. The last strobe starts at 3168 (768), so a trip there asserts gain_low at 3171 (771), ahead of clamp_s at 3180 (780) and the flag latch at 3181 (781). A standard frame has 52 strobes and a fast frame 35.
 
 Each hold capacitor is clamped before its bottom plate leaves VREF, so the clamp charges it from VCLAMP and VREF and not through R_s from OUT. The reset-level clamp closes after the previous frame's read, 2 us before reset opens in standard mode and 1.4 us before in fast mode, so its kick on VREF has settled when the island is released. The signal sample ends two cycles before the reset switch closes and the gain switch releases, and the reset-level sample ends at the same point of its own frame, so the two sample instants are 3120 cycles (390 us) or 752 cycles (94 us) apart.
 
@@ -98,9 +100,17 @@ k is the high-gain charge per column volt and Q_L = 32 k (col_r,dark,low - col_r
 
 ## Simulation time
 
-The frame bench runs its six frames (dark, forced low-gain dark, 0.8 nA, 1.8 nA, 40 nA and 81 nA) as parallel single-frame runs of 408 us each, one ngspice thread a run. In the CI run above, with every bench of every corner sharing 8 cores, a frame that strobes all through took 4.8 s to 5.1 s of wall time per simulated microsecond, and a frame whose strobes stop at the gain switch took 1.3 s to 1.7 s. In single-corner runs of the frame bench at typ, on cores shared with a few other runs, a strobing frame took 2.8 s per microsecond at trtol 1 and 1.7 s to 2.3 s at trtol 7. Over the first 170 us of a slow-corner strobing frame, trtol 3 took about a quarter less time than trtol 1. XSPICE makes every clock edge an analog breakpoint, so the clock and the 1 MHz strobes set the number of time points. Every frame ran through at its first attempt.
+The frame bench runs its eight frames (dark, forced low-gain dark, 0.8 nA, 1.8 nA, 0.2 nA, the late frame, 40 nA and 81 nA) as parallel single-frame runs of 408 us each, one ngspice thread a run. The late frame's current is set from the cap corner so that it crosses the threshold between the last two strobes. Clock edges that move no analog node set no time point, so the largest step is 125 ns, and the strobes set most of the cost. Each strobe costs about 2 core-seconds, whatever its spacing. The figures below are CPU time of single runs at the typical corner on a machine shared with other runs.
 
-The same CI run took 2431 s (41 minutes): 340 s of tests and 2080 s of sign-off. That is over the 30-minute aim. A frame that stalls is run again at trtol 1, at about a third more time, which is why the frame bench's limit is 90 minutes.
+| Frame | Strobes | Schematic core | Drawn core, extracted |
+|---|---|---|---|
+| strobing all through (dark) | 52 | 152 core-s, 0.37 s per us | 202 core-s, 0.50 s per us |
+| no strobes (forced high gain) | 0 | 44 core-s, 0.11 s per us | 73 core-s, 0.18 s per us |
+| strobing at 1 MHz, before the spacing grew with time | 387 | 1.7 s per us over the first 60 us | |
+
+The whole bench took 1186, 938 and 1532 core-seconds at the typical, slow and fast corners on the schematic core, and 1618 at the typical corner with the drawn core extracted. The six frames of the earlier bench took 2868 core-seconds at the typical corner on the same machine.
+
+A run that stops with "timestep too small" is tried again at trtol 1 with a 125 ns, then 23 ns, then 37 ns largest step, and the bench prints each frame's attempts. The Icarus shim reports a time reversal after a rejected analog step. Frames showed 0 to 3 of them, and every control edge lay within 0.16 ns of the 125 ns clock grid. The bench fails a frame with a control edge more than 5 ns off the grid, and prints both counts.
 
 ## Open items
 
