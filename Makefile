@@ -2,13 +2,14 @@ CONFIG := signoff/wardscan.toml
 CORNER ?= typ
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: frame test setup sequencer signoff bench clean
+.PHONY: frame test setup sequencer layout extracted plots signoff bench crossings clean
 
-frame: sequencer
+frame: sequencer extracted
 	signoff sim $(CONFIG) frame --corner $(CORNER) --out build/frame
 
-test: setup
+test: setup sequencer extracted
 	$(PYTHON) -m pytest -q tests
 
 setup:
@@ -20,11 +21,31 @@ build/wardscan_seq: rtl/wardscan_seq.sv rtl/wardscan_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/wardscan_seq_cosim.sv rtl/wardscan_seq.sv
 
-bench: sequencer
+# drawn leaves of the OTA core, into build/layout
+layout:
+	$(KLAYOUT) -r layout/ota_core.py
+
+# Magic's extraction with each device's fingers merged, which the benches simulate
+LEAVES := ota_amp ota_switches boost_n boost_p
+
+extracted: layout
+	for cell in $(LEAVES); do \
+	    signoff extract -D merged= signoff/ota_core.toml $$cell && \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+plots: layout
+	$(KLAYOUT) -r layout/plot_core.py
+
+bench: sequencer extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)
 
-signoff: sequencer
+signoff: sequencer extracted
 	signoff run $(CONFIG) -j $(JOBS)
+
+# corners outside the locked three, run by hand and recorded in doc/crossings.rst
+crossings: extracted
+	signoff sim crossings/crossings.toml startup leak loop ratio compare hold shifters -j 2 --out build/crossings
 
 clean:
 	rm -rf build

@@ -1,13 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+Each entry is a failure met while the channel was built and its core drawn, with its cause and the fix that went in.
 
 Co-simulation and transient set-up
 ----------------------------------
 
 Digital clock costs analog time points
-   An unloaded 8 MHz digital clock added to an analog-only deck doubled its time points (from 4466 to 9690 in 40 us). XSPICE turns every event into an analog breakpoint, after which the step restarts small, so each clock edge costs about 8 points whether it comes from a bench digital source or from a clock inside the co-simulated Verilog. The frame bench therefore runs its frames as parallel single-frame runs. The plan had assumed that a digital clock adds no breakpoints.
+   An unloaded 8 MHz digital clock added to an analog-only deck doubled its time points (from 4466 to 9690 in 40 us), which was read as every event becoming an analog breakpoint, and the frame bench was set up as parallel single-frame runs for that reason. In the frame decks, though, the 23 ns largest step set the time points: a frame with no strobes took 18,773 points at 23 ns, 4,402 at 125 ns and 2,794 at 250 ns, and every control edge stayed within 0.2 ns of the clock grid. The frame and power decks now step at most 125 ns, and the strobes set most of a frame's cost.
 
 Integration method
    Under method=trap, runs stopped with "timestep too small" at switch edges, because trap rings on the stiff inner node of every cap_cmim (55 mOhm in series with the plate). Under method=gear a chain of inverters stopped on a 1 ns edge after a flat microsecond with 400 ns steps. The transient benches use gear with a maximum step of 50 ns or less, which the clock's events keep in the channel anyway.
@@ -66,8 +66,47 @@ Sample-and-hold droop and noise
 Reset-level sample kicked the island as reset opened
    The typical-corner frame bench read Q_L = -751 fC, about 24 fC on the island for each of the 31 units, where the plan budgets at most 2 fC. A 14 us run of the whole channel in high gain and in forced low gain showed the cause. The reset-level clamp and track started together, two cycles before reset opened. The top plate jumped from its held level to VCLAMP and kicked the floating bottom plate, which then discharged through R_s into OUT. With reset closed the island followed OUT, and it was still 4 mV off when reset opened, so about 28 fC on the photodiode capacitance was left to the feedback capacitor (OUT 28.7 mV low in high gain and 1 mV low in forced low gain). Each clamp now closes first, with its bottom plate held at VREF, and the reset-level clamp closes 2 us before reset opens, so its kick on VREF settles before the island is released. The same run then reads 0.32 mV at OUT in high gain. A typical-corner frame bench run at trtol 7 read Q_L = 4.8 fC, and the CI run of 0be5498, at trtol 3, reads 8.1 fC to 10.2 fC over the corners. The first shift of the reset-level sample had also put the fast-mode clamp two cycles inside the row read. The fast-mode read now ends at cycle 19 (2.5 us against 2 us of column settling), and the clamp closes at cycle 21.
 
+Fold level in fast mode
+   The first try at more folding-sink headroom kept the booster bias at 2.5 times in fast mode. The fold level grows with the square root of the booster current faster than the sinks' saturation voltage does, so it rose from 0.42 V to 0.65 V and put xcasn_o in triode at OUT 0.8 V (vds 0.151 V against vdsat 0.178 V, ss 3.0 V 70 C). The booster references now only double in fast mode, and the diode-side cascodes are sized between the two modes' current densities.
+
+OUT dip when a track starts
+   A hold capacitor drawing 10 uA through R_s as its track starts pulls OUT down by about 0.12 V for under a microsecond. Raising the cascode branches from 4 uA to 15 uA moved it only from 126 mV to 115 mV at typ, because it is the hold current over the input pair's gm, divided by the feedback factor, and not slewing. The frame bench prints OUT's settling error at each sample instant. At the slow corner OUT is still 1.1 mV off at the reset sample and 2.6 mV at the signal sample, in the same direction, so the difference keeps about 1.3 fC.
+
+Missing start-up device not caught by the ramps
+   With the start-up device removed, the startup bench still read a pass, because the supply ramps start the generator through the mirror gate's capacitance. The bench now also holds a second generator with its supply already on, released from the dead state, which stays dead without the start-up device and prints the run length.
+
+Drawn core
+----------
+
+Wire loads in a drawn cell's schematic
+   LVS refused the leaves while their schematics held cparasitic wire loads, which it counts as ideal elements that can't be drawn. Loads on wires between the leaves moved to the ota_core level, and the inner loads of each leaf were dropped once it was drawn, since its extraction carries them.
+
+DRC and LVS of the leaves
+   The first layouts broke NW.e1 (a well tie too close to the well edge), pSD.b (gaps in the implant between neighbouring PMOS cells), M2.d (via pads under the metal's minimum area), NBL.c (the S_join wells 3.12 um apart against 3.2 um) and M1.b and M2.b (via landings beside device strips). Each was moved or widened in the script. The middle node of S_join came out split, for lack of the metal2 link between its NMOS and PMOS straps.
+
+Island coupling from the dummies' gate wires
+   With the four island devices aligned at their tops, the short dummies' gate wires ran down beside the taller devices' island strips, and the extraction gave shb 0.064 fF against sh 0.042 fF and rstb 0.081 fF against rst 0.032 fF. The devices are aligned at their bottoms, so every gate wire drops straight down from one line.
+
+Island coupling of the drawn core
+   The extraction of ota_switches gives these couplings to the island: rst 0.0365 fF, rstb 0.0490 fF, sh 0.0260 fF, shb 0.0255 fF, and none for sj, sjb and sh_mid. The pair that switches at the trip leaves 0.0005 fF (about 2 aC). rst and rstb leave 0.0125 fF (45 aC at 3.6 V), which lands in the reset charge Q_L and not in the charge across the gain switch. The island's largest couplings in ota_amp are to tail (12.6 fF), inp (6.4 fF) and fold_o (4.0 fF), none of them a control net. The integrator's estimated control-net couplings stay at 0.02 fF and 0.01 fF a pair for the wiring outside the core.
+
+Extracted fingers
+   Magic writes every gate finger as its own device, 90 in ota_amp and 53 in ota_switches, and the benches took 2 to 2.5 times as long as on the schematic (the switch bench 246 core-seconds against 100). The many parallel gates on the island also left the leak bench's sweep at a solution that met the tolerances only loosely, and from one point on it read 40 pA, against 0.06 pA on the schematic and at an operating point of the same circuit at that point. Fingers with the same gate, bulk, length and diffusion nets are now merged into one device by layout/merge_fingers.py, whose netlists the benches simulate. The switch bench then takes 94 core-seconds and reads the same 0.0113 %, and the leak bench reads 0.061 pA. The leak bench also sweeps each state up and down and prints nothing when the two differ by 0.02 pA or more. On the unmerged extraction they differed by 16 pA.
+
 Benches
 -------
 
 Charge across the gain switch misread
    The switch bench first read 0.03 % at typ but 0.23 % at slow and 0.31 % at fast in standard mode, against 0.1 %, and its known-answer case read a planted 850 aC as 0.080 % where 0.100 % was planted. Both faults were in the measurement. An avg measure ends its window at the first time point past the edge, up to a 20 ns step late, and on the low-gain slope that moved a window's mean by about 12 uV, a third of the 31 uV that 850 aC makes on 32 units. Both lines had also been taken against the island level of the high-gain region, but the island moves by OUT's step over the OTA gain (37 uV in standard mode and 21 uV in fast mode at typ), and low gain multiplies that by 32 into 0.12 % of the threshold charge. The bench now linearizes OUT and the island onto a 5 ns grid, fits each region's line by least squares over windows taken by index, and takes each line against its own region's island level. The planted case then reads 0.0996 % in both modes, which is 850 aC on the measured 853.5 fF, and the error is 0.043 % at typ, 0.043 % at slow and 0.044 % at fast (standard mode, single-corner switch bench runs of this change). The circuit was not changed.
+
+Loop bench cost
+   Each analysis of the loop deck re-ran the operating point through gmin stepping, and the comparator in the same deck made each one about four times as expensive, so a run took about 200 core-seconds. The comparator now sits in a .if block that joins only for its own runs, the operating point is taken once with noopiter and gminfactor 5, one probed copy of the integrator serves every configuration, and the reset configurations skip the booster probes. A run takes 52 to 63 core-seconds on the unmerged extraction. ngspice names a source inside the nested definition as v.xprobe.v.xint.xota.vp_out.
+
+Frame bench set-up
+   From all nodes at zero, the fast corner stalled within the first 0.2 us under trtol 3, at the reference node. The references, island and OUT now start at their reset levels. The grid check first tripped on the asynchronous reset edge at 52 ns, 51.4 ns off the grid, so edges before rst_n is released are not checked. OUT also showed a 1.53 V glitch 50 ps after the initial conditions, so peaks are taken after reset opens. A settling measure with avg failed with "out of interval" on 125 ns steps, so OUT is first interpolated onto a 5 ns grid.
+
+Hold kT/C counted twice
+   The noise extractor added 2kT/C for the hold capacitors to a tracking spectrum that already held it, since that .noise run includes R_s and the clamp and track switches. The added term is dropped. The hold switches' noise during the read is a term of its own, from a run with the hold switches on and the top plates held by 1e12 H inductors.
+
+Switch bench tolerance
+   At abstol 1e-16 the switch bench took 294 core-seconds on the schematic. At 1e-13 the two errors moved by 1.7 aC and 2.1 aC, under 0.3 % of the limit, and it takes a third of the time, so the bench runs at abstol 1e-13 with reltol 1e-6, vntol 1e-9 and chgtol 1e-20.

@@ -39,7 +39,7 @@ Findings on the plan
      - A generator stuck at zero current reached its final value at once and read 0 us
      - high
      - Time is taken from VDD at 99 % against the fast ramp's final current; a final current under half the design value, or ramps that end more than 2 % apart, print the whole run length
-     - startup bench at every corner at 0 C and 70 C; removing the start-up device reads 1200 us (run by hand, the planted fault is pending)
+     - startup bench at every corner at 0 C and 70 C; the planted fault bias_no_startup removes the start-up device, and a generator released from its dead state then reads the run length (1200 us)
    * - 5
      - Reset switch sized on a misplaced pole, its injection kept 31 times in low gain
      - A 300 Ohm switch left 11 fC to 26 fC on the island, which low gain keeps 31 times (1.1 % to 2.5 % of full scale)
@@ -50,14 +50,14 @@ Findings on the plan
      - Leak and switch figures sat at the solver's default tolerances
      - The 1 pA leak limit equals the default abstol and the 850 aC limit is 31 uV on OUT in low gain
      - medium
-     - Leak is a DC sweep at abstol 1e-16 with the island held at VREF through an ammeter; the switch bench runs at reltol 1e-6, vntol 1e-9, abstol 1e-16 and chgtol 1e-20
+     - Leak is a DC sweep at abstol 1e-16 with the island held at VREF through an ammeter; the switch bench runs at reltol 1e-6, vntol 1e-9 and chgtol 1e-20, with abstol 1e-13, which moved either error by under 3 aC from 1e-16 (design notes)
      - leak and switch benches, and their known-answer cases in tests/cases (a planted 1 pA and a planted 850 aC), run by the tests at typ
    * - 7
      - Control-line coupling budget contradicted its own estimate
      - Three uncancelled nets at 0.05 fF and 3.6 V plus S_short reached 690 aC, 0.09 % at the small cap corner
      - medium
      - Every switching net is budgeted at full swing, the gain-control nets run as complementary pairs, at most 0.01 fF uncancelled a net
-     - switch bench with an estimated coupling of each control net in the integrator; the extracted core is not drawn yet (pending)
+     - switch bench on the extracted core, with each control net's extracted coupling to the island in the design notes; the planted fault layout_island_unshielded (sj beside the island, 1.9 fF) fails it
    * - 8
      - Booster bandwidth window could not hold pm_boost
      - Boosters crossing at up to 150 MHz met a folding pole of 75 MHz to 150 MHz, leaving about 37 degrees
@@ -98,3 +98,103 @@ A later reading of the plan, again by calculation alone, raised two cases. Both 
      - medium
      - clamp_s is released after cycle 3196 and track_s after cycle 3197 (796 and 797 in fast mode), two cycles before reset, and the reset-level sample ends two cycles earlier (clamp_r to 76, track_r to 77) to keep the 390 us spacing. Moving its start too left the reset-level kick on the island as reset opened and, in fast mode, a clamp inside the row read; both are mended in the timing table of the README (design notes)
      - frame bench checks in every run that the samples are 3120 cycles apart and that reset follows the signal sample by at least 100 ns; the order is a required assertion of the sequencer's self-checking bench, which is not built yet
+
+Review of the first cut
+-----------------------
+
+The first cut was read again by three readings (circuits, benches, and logic with CI), with short single-corner runs where a run settled a question, and the plan for the drawn core was read against the sign-off tool's rules. Rows 12 to 21 are the repairs that came of it and rows 22 to 24 the configuration findings. Row 25 is the change of the strobe timing that the CPU budget required, reviewed in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 8 30 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Folding sinks at the edge of saturation
+     - At ss 3.0 V 70 C the sinks kept 14 mV above their saturation voltage and xcasp_o 16 mV at OUT 2.25 V in fast mode, while the fold level is the difference of two small devices' Vgs (sigma about 8 mV)
+     - medium
+     - Sinks at five times the reference, the boost_n reference lengthened to raise the fold level and the boost_p reference shortened to lower the top level. At ss 3.0 V 70 C the sinks keep 72 mV (standard) and 65 mV (fast), xcasp_o 143 mV. The booster references double in fast mode instead of growing 2.5 times, which had put xcasn_o in triode at OUT 0.8 V (design notes)
+     - loop bench, OTA DC gain at OUT 0.8, 1.5 and 2.25 V in both speed modes at every corner and temperature; crossings ss_hot, ff_hot_low and ff_wcs
+   * - 13
+     - Bias off centre and cascode branches a small difference
+     - The beta multiplier's unit was 4.44 uA at typ, and the cascode branches carried 6.1 uA and 4.25 uA, less than the 10 uA a hold capacitor draws through R_s when its track starts
+     - low
+     - The rppd is 42.6 um, for 5.00 uA at typ and 4.04 uA at ss 0 C. The sinks take 5 units, so the branches carry 17 uA and 15 uA at typ in standard mode and 44 uA and 40 uA in fast mode. The OUT dip left when a track starts comes from the hold current over the input pair's gm and the feedback factor, not from slewing
+     - loop bench pm_boost, noise bench at slow, frame bench settle_reset_uv and settle_signal_uv at each sample instant
+   * - 14
+     - Coupling estimates that cancel exactly
+     - Equal estimates on sh and shb, sj and sjb, rst and rstb cancelled, so charge_error held no uncancelled coupling, and xhold shared sh, which can't be routed like shb
+     - medium
+     - xhold has its own gate line (sh_mid) from its own inverter in the gain driver. Until the core was drawn each pair carried 0.02 fF against 0.01 fF, the larger on the net that falls at the trip. The drawn core's couplings of each control net to the island are listed in the design notes, and the estimates stay at the integrator level for the wiring outside the core
+     - switch bench on the extracted core; the layout fault, a control line beside the island, fails it
+   * - 15
+     - Size comments without their corner
+     - The reset switch read 1.3 kOhm at "the slow corner" and is 1.70 kOhm at ss 3.0 V 70 C
+     - low
+     - The reset switch is 15 % wider (1.85 um, 1.46 kOhm at ss 3.0 V 70 C) and every resistance in a size comment names its corner and temperature
+     - frame bench injection_fc (Q_L), loop bench pm_reset
+   * - 16
+     - The function rows hardly judged high gain
+     - k was fitted on high_1, which therefore read exact, and high_2's flag was not required, so a threshold at 0.5 V would have switched it and still passed
+     - high
+     - Every frame's gain flag is required. A frame at 0.2 nA is judged and not fitted, each high-gain frame prints its error against the threshold charge, and a frame whose current is set from the corner's capacitors trips on the last strobes. Control edges more than 5 ns off the clock grid fail the frame
+     - frame bench (function_typ, function)
+   * - 17
+     - Loop phase unwrapped through the fixture's resonances
+     - A sweep from 1 mHz crosses the 1 GH fixture's two resonances near 1.9 Hz and 5.5 Hz, so a net 360 degrees would have printed 440 for an 80 degree loop
+     - medium
+     - The margins are measured by wardscan/loop.py from a sweep starting at 100 kHz, with the phase taken from its principal value, and a margin outside 0 to 180 degrees prints no figure. pm_reset also covers the forced low-gain reset
+     - loop tests: two-pole loops of 60, 45 and 70 degrees through the bench's own control section, a phase carried through the resonances, missing and garbled files
+   * - 18
+     - Noise extractor's test too weak, and the hold kT/C counted twice
+     - Equal spectra in every file let a wrong weighting, a missing square or swapped files pass, and the tracking spectrum already held the hold capacitor's kT/C that was added again
+     - medium
+     - The added kT/C term is dropped and the hold switches' noise during the read is a term of its own (the read run with the hold switches on and the top plates held by inductors)
+     - noise extractor tests: a different white spectrum in each file, every term and input_e within 1 %, a missing file of each kind
+   * - 19
+     - Known-answer cases beside the judged figure
+     - The planted leak and charge were read from each state's or mode's own figure, with the plant in both at once, so a judged figure that took the wrong state or mode would have passed
+     - medium
+     - Each case plants in one gain state or speed mode and reads the judged excess_pa or charge_error_pct, then in the other
+     - tests of the leak and switch benches
+   * - 20
+     - Power taken from a frame that was not the worst
+     - A frame that switched early stopped strobing, so the comparator and drivers ran less than in a dark frame
+     - low
+     - The power bench runs a dark fast frame, which strobes all through. The sequencer's own power is not counted, which the bench and the README say
+     - power bench (power_fast)
+   * - 21
+     - Tests skipped when a tool was missing
+     - A machine without ngspice or signoff skipped the known-answer cases and passed
+     - medium
+     - A missing tool fails the test
+     - tests
+   * - 22
+     - The drawn core's configuration could not judge its row
+     - In kind analog a row fails while its bench reaches a listed cell with no layout, and a listed parent (ota_core) hid its drawn leaves in the channel's configuration
+     - high
+     - ota_core is a level that every deck and the frame bench's levels include. Its leaves ota_amp, boost_n, boost_p and ota_switches are the listed cells of both configurations, and the loop deck includes the other blocks' schematics itself
+     - signoff run of both configurations in CI
+   * - 23
+     - A pending row for a met but schematic figure fails CI
+     - signoff fails a NAME:spec:ROW entry under which nothing fails
+     - medium
+     - Such figures would stand under bare keys. The loop probes sit between the drawn leaves at the ota_core level, so every figure of the core comes from its extraction and none needs such a row
+     - CI
+   * - 24
+     - CI would miss 120 minutes on a 2-core machine
+     - 7,770 core-seconds already, and two more frames a corner, the model's fast frames and a fault rerunning them reach about 14,300, over the 14,400 that two cores give in 120 minutes
+     - high
+     - Strobes on a growing spacing (row 25), a 125 ns largest step in the frames, the loop bench's operating point computed once per configuration, Magic's fingers merged into one device each in the netlists that the benches simulate, abstol 1e-13 in the switch bench, and the known-answer cases on schematics
+     - clean-clone CI under time (README)
+   * - 25
+     - The 1 MHz strobes set the CI time
+     - 387 strobes a standard frame at about 2 core-seconds each were 80 % of a frame's cost
+     - medium
+     - Strobes every 8 cycles until 128 cycles after reset opens, then 8 for each doubling of the time since, and one at the last slot (3168, or 768 in fast mode): 52 strobes a standard frame and 35 a fast one. A crossing at time t is decided within t/8, so OUT overshoots the threshold by at most 1.0 V times (1/8 + 3.4 cycles/t). The worst case is 152 mV, for a crossing just after the strobe at 128 cycles (about 48 nA on the smallest capacitors), against 142 mV for the 1 MHz strobes and 450 mV of headroom. At 81 nA on the smallest capacitors OUT crosses at 9.45 us and is tripped at 10 us, 104 mV over. A trip on the last strobe asserts gain_low at cycle 3171, ahead of clamp_s at 3180 and the flag latch at 3181, and the units are joined 378 ns after the deciding strobe at every corner
+     - frame bench: the late frame trips on the last strobe at every corner, every frame's flag is required, OUT's peak after each trip is printed; the sequencer's self-checking bench, not built yet, must model the new strobe slots

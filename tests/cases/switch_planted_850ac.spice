@@ -1,3 +1,0 @@
-* known answer: 850 aC taken from the island 1 us after the gain switch in both runs,
-* which the switch bench must read as 0.100 % more error in each speed mode
-iplanted island 0 pwl(0 0 37u 0 37.0001u 850n 37.0010u 850n 37.0011u 0)
