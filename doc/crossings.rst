@@ -1,7 +1,7 @@
 Crossings and mismatch
 ======================
 
-The locked configuration holds every row at three corners, each of which moves process, supply, temperature and passives together. The runs recorded here take the blocks to the crossings of those ranges and through device mismatch, which CI does not run. They use two configurations outside ``signoff/``: ``crossings/crossings.toml`` with its own corners, run by ``make crossings``, and ``crossings/mismatch.toml`` for ten fixed-seed samples at the typical and slow corners. Every block is simulated from its schematic in the crossings, since that configuration lists no layout.
+The locked configuration holds every row at three corners, each of which moves process, supply, temperature and passives together. The runs recorded here take the blocks to the crossings of those ranges and through device mismatch, which CI does not run. They use two configurations outside ``signoff/``: ``crossings/crossings.toml`` with its own corners, run by ``make crossings``, and ``crossings/mismatch.toml`` for ten fixed-seed samples at the typical and slow corners. Both configurations simulate the OTA core's four drawn leaves from their extraction, with each device's fingers merged, and every other block from its schematic.
 
 Corners
 -------
@@ -71,7 +71,7 @@ The shortest bench of each block runs once at each corner: startup (bias generat
 Results at the crossings
 ------------------------
 
-Run: ``make crossings`` (``signoff sim crossings/crossings.toml startup leak loop ratio compare hold shifters -j 2 --out build/crossings``) on 2026-12-21 from 05:06 to 05:13 UTC, 818 core-seconds. The loop bench then still swept from 1 kHz, so it was run again with the committed deck (``signoff sim crossings/crossings.toml loop -j 2 --out build/crossings_loop``, 2026-12-21 06:39 UTC, 189 core-seconds), and the margins below are from that run. The two runs agree within 0.13 deg and print the same gains.
+Run: ``make crossings`` (``signoff sim crossings/crossings.toml startup leak loop ratio compare hold shifters -j 2 --out build/crossings``) on 2026-12-21 from 07:01 to 07:07 UTC, 692 core-seconds, with the drawn core extracted. An earlier run of the schematic core, before the core was drawn, read the same margins within 0.5 degrees and gain ratios 0.025 higher.
 
 .. list-table:: Bias, leakage, loop margins and gain ratio
    :header-rows: 1
@@ -86,68 +86,68 @@ Run: ``make crossings`` (``signoff sim crossings/crossings.toml startup leak loo
      - pm_preamp
      - gain_ratio
    * - ss_hot
-     - 0.050
-     - 0.059
-     - 85.42
-     - 83.43
-     - 79.56
-     - 69.47
+     - 0.160
+     - 0.048
+     - 85.69
+     - 83.89
+     - 80.16
+     - 69.81
      - 104.31
-     - 31.999
+     - 31.975
    * - ff_cold_low
-     - 0.041
-     - 27.16 (see below)
-     - 85.50
-     - 83.51
-     - 80.11
-     - 65.35
+     - 0.120
+     - 0.066
+     - 85.81
+     - 84.03
+     - 80.83
+     - 66.11
      - 99.99
-     - 32.000
+     - 31.971
    * - ff_hot_low
-     - 0.038
-     - 0.058
-     - 85.47
-     - 83.34
-     - 79.05
-     - 66.37
+     - 0.128
+     - 0.053
+     - 85.79
+     - 83.91
+     - 79.78
+     - 67.00
      - 100.81
-     - 31.999
+     - 31.972
    * - ss_bcs
-     - 0.042
+     - 0.120
      - 0.060
-     - 85.63
-     - 83.45
-     - 79.90
-     - 65.79
+     - 85.90
+     - 83.93
+     - 80.54
+     - 66.37
      - 103.42
-     - 31.999
+     - 31.971
    * - ff_wcs
+     - 0.152
      - 0.059
-     - 0.058
-     - 85.19
-     - 83.38
-     - 80.27
-     - 69.01
+     - 85.50
+     - 83.94
+     - 80.95
+     - 69.49
      - 98.72
-     - 31.999
+     - 31.975
    * - sf_logic_low
-     - 0.049
+     - 0.127
      - 0.074
-     - 85.32
-     - 83.49
-     - 80.43
-     - 66.99
+     - 85.62
+     - 84.03
+     - 81.11
+     - 67.53
      - 98.55
-     - 31.998
+     - 31.974
    * - fs_logic_high
-     - 0.041
-     - 0.058
-     - 85.48
-     - 83.45
-     - 79.68
-     - 68.03
+     - 0.142
+     - 0.060
+     - 85.76
+     - 83.94
+     - 80.32
+     - 68.54
      - 101.99
-     - 31.999
+     - 31.974
 
 Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
 
@@ -169,17 +169,17 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 110.3
      - 100.7
    * - ff_cold_low
-     - 110.7
+     - 110.9
      - 111.6
      - 98.3
-     - 109.7
+     - 109.8
      - 111.6
      - 101.9
    * - ff_hot_low
-     - 108.5
-     - 110.3
+     - 109.1
+     - 110.4
      - 99.4
-     - 102.2
+     - 102.3
      - 109.8
      - 99.4
    * - ss_bcs
@@ -187,25 +187,25 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 111.6
      - 97.6
      - 109.2
-     - 111.3
-     - 101.4
+     - 111.2
+     - 101.3
    * - ff_wcs
-     - 102.9
-     - 110.0
-     - 98.8
-     - 104.8
-     - 111.1
+     - 104.4
+     - 110.7
+     - 98.9
+     - 105.6
+     - 111.5
      - 104.3
    * - sf_logic_low
-     - 105.3
+     - 105.4
      - 112.4
      - 98.4
-     - 107.1
+     - 107.2
      - 113.0
      - 103.2
    * - fs_logic_high
      - 109.6
-     - 110.4
+     - 110.3
      - 98.0
      - 105.8
      - 110.0
@@ -297,7 +297,9 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
 
 The comparator's threshold is read on a 0.1 V/us ramp strobed every microsecond, so it resolves 0.1 V and lands 50 mV above VTH at every corner. Its offset is read on a 0.5 mV/us ramp and resolves 0.5 mV.
 
-Every row that these benches feed is met at every crossing but one: the leak bench's 27.16 pA at ff_cold_low, which is not the circuit's leakage. In the low-gain sweep at that corner the operating point at OUT 0.8 V failed under the bench's abstol of 1e-16 (dynamic gmin, true gmin and source stepping all failed), ngspice fell back to a transient operating point, and the bench printed the residual charging current of the island's capacitors as leakage. Nothing in the run failed. The same deck with the sweep taken from 2.25 V down to 0.8 V converged at every point and read 0.0655 pA, and the circuit before this change read 0.0655 pA on the unchanged deck at the same corner. The bench must fail a run whose operating point fails; the circuit was not changed for it.
+Every row that these benches feed is met at every crossing. pm_boost is at least 66.1 degrees, the OTA's gain at least 96.9 dB (ss_hot, standard mode, OUT 2.25 V), the slowest level shift 2.84 ns and the gain driver's break-before-make gap at least 0.73 ns.
+
+The first run, on the schematic core, read 27.16 pA of leakage at ff_cold_low. In the low-gain sweep the operating point at OUT 0.8 V failed under the bench's abstol of 1e-16, ngspice fell back to a transient operating point, and the sweep went on from a solution that met the tolerances only loosely. The same deck swept from 2.25 V down to 0.8 V read 0.0655 pA. The leak bench now sweeps each gain state both ways and prints no figure when the two directions differ by 0.02 pA or more, and at every crossing above they agree within 0.0001 pA.
 
 Mismatch
 --------
@@ -387,7 +389,7 @@ Runs: ``signoff sim crossings/mismatch.toml compare hold --samples 10 -j 2`` on 
 
 Without mismatch the pedestal is under 0.01 mV and the offset 0.5 mV at both corners. The hold pedestal is the difference of the two clamps' injections, so matching sets it, but it is the same in every frame of a pixel and leaves with the dark baselines of both regions. The comparator offset moves the trip point by at most 3.5 mV of the 1.0 V threshold, well inside the 0.35 V overrange. The frame bench's late frame rises 0.32 mV a cycle at typ and crosses 12 cycles after one strobe and 20 before the last, so it still trips on the last strobe for offsets from -3.9 mV to +6.5 mV.
 
-The gain switch's charge error was sampled the same way: ``signoff sim crossings/mismatch.toml switch --samples 10 -j 2 --out build/mismatch/switch`` on 2026-12-21 from 06:05 to 06:27 UTC, 2544 core-seconds for twenty runs (127 core-seconds a run). Each figure is the worse of the two speed modes, which is standard mode in every sample.
+The gain switch's charge error was sampled the same way with the drawn core extracted: ``signoff sim crossings/mismatch.toml switch --samples 10 -j 6 --out build/mismatch_x/switch`` on 2026-12-21 from 07:12 to 07:19 UTC, 2055 core-seconds for twenty runs. Each figure is the worse of the two speed modes, which is standard mode in every sample.
 
 .. list-table:: Charge error across the gain switch, ten samples (%)
    :header-rows: 1
@@ -396,39 +398,39 @@ The gain switch's charge error was sampled the same way: ``signoff sim crossings
      - typ
      - slow
    * - 1
-     - 0.0521
-     - 0.0513
+     - 0.0125
+     - 0.0175
    * - 2
-     - 0.0530
-     - 0.0525
+     - 0.0102
+     - 0.0163
    * - 3
-     - 0.0536
-     - 0.0525
+     - 0.0120
+     - 0.0173
    * - 4
-     - 0.0540
-     - 0.0527
+     - 0.0100
+     - 0.0158
    * - 5
-     - 0.0540
-     - 0.0525
+     - 0.0099
+     - 0.0160
    * - 6
-     - 0.0504
-     - 0.0492
+     - 0.0142
+     - 0.0190
    * - 7
-     - 0.0540
-     - 0.0524
+     - 0.0109
+     - 0.0163
    * - 8
-     - 0.0530
-     - 0.0511
+     - 0.0101
+     - 0.0154
    * - 9
-     - 0.0514
-     - 0.0506
+     - 0.0152
+     - 0.0204
    * - 10
-     - 0.0529
-     - 0.0512
+     - 0.0086
+     - 0.0151
 
-Without mismatch the same bench reads 0.0549 % at typ and 0.0532 % at slow. Matching spreads the figure by 0.004 % of the threshold charge (sigma 0.0012 %), against 0.045 % of room under the row's 0.1 %, and most of the figure is common to every sample.
+Without mismatch the same bench reads 0.0113 % at typ on the extracted core. Matching spreads the figure from 0.0086 % to 0.0204 % over both corners (sigma 0.0020 % at typ and 0.0016 % at slow), against the row's 0.1 %. An earlier run of the schematic core, before the core was drawn, read 0.0492 % to 0.0540 %. The fall to the extracted core's figure has not been traced to one cause.
 
 Sampling cost
 -------------
 
-A sampled row costs its bench's run time for each sample at each corner. Ten samples at the three locked corners take about 3,800 core-seconds for the switch bench, 1,000 for compare and 500 for hold, at the run times above. The gain ratio row is already sampled and its thirty runs take about 630 core-seconds.
+A sampled row costs its bench's run time for each sample at each corner. Ten samples at the three locked corners take about 3,100 core-seconds for the switch bench on the extracted core, 1,000 for compare and 500 for hold, at the run times above. The gain ratio row is already sampled and its thirty runs take about 630 core-seconds.

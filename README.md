@@ -44,12 +44,12 @@ The table is spec/table.md of the clean-clone CI run (.ci/run) of commit 0be5498
 
 ## Use
 
-The first command builds the sequencer and runs the main job, the frame bench at the typical corner. The second installs the Python packages and runs the tests.
+The first command builds the sequencer and the drawn core with its extraction, and runs the main job, the frame bench at the typical corner. The second installs the Python packages and runs the tests.
 
     make frame
     make test
 
-`make signoff` runs every bench at every corner, as CI does. The sign-off is `signoff`, a tool this project needs on the machine, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`make signoff` runs every bench at every corner, as CI does, and CI also runs the drawn core's own configuration (signoff/ota_core.toml). The sign-off is `signoff`, a tool this project needs on the machine, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI, and doc/crossings.rst records those runs and the mismatch runs. `make plots` redraws doc/ota_core_layout.png from the built layout.
 
 ## Pins
 
@@ -67,6 +67,21 @@ The first command builds the sequencer and runs the main job, the frame bench at
 | force_high, force_low | digital in | hold high gain (comparator ignored) or low gain (units joined from reset) |
 | col_r, col_s | analog out | reset and signal columns, read during the next frame's reset |
 | gain_flag | digital out | 1 when the frame being read switched to low gain |
+
+## Drawn core
+
+The OTA core is drawn as four leaf cells by layout/ota_core.py from the PDK's device PCells, and `make layout` writes their GDS under build/layout. spice/ota_core.spice is the level that joins them, with estimated loads on the wires between them, and every deck includes it. Both sign-off configurations list the leaves with their layouts, so every figure of a bench that holds the core is taken on its extraction.
+
+| Leaf | Schematic devices | Area (um2) | Content |
+|---|---|---|---|
+| ota_amp | 15 | 2455 | PMOS input pair in a common-centroid ABBA array of four pieces a device with a dummy at each end, folding sinks, cascodes, mirror, tail and bias references, the boosters' compensation capacitors |
+| ota_switches | 9 | 922 | reset switch and its dummy, S_short and its half-size dummy, S_join (a T-switch) and the hold device on its own gate line; the island on metal1 under a grounded metal2 plate with a substrate-tie line beside it, every control line routed away from it |
+| boost_n | 5 | 209 | NMOS gain-boost amplifier |
+| boost_p | 5 | 124 | PMOS gain-boost amplifier |
+
+Magic writes every gate finger as its own device. `make extracted` takes its extraction of each leaf and merges the fingers that share gate, bulk, length and diffusion nets into one device (layout/merge_fingers.py), and the benches simulate that netlist, which keeps every parasitic capacitor. The control nets' extracted couplings to the island are in doc/design_notes.rst. doc/ota_core_layout.png shows the four leaves side by side, as `make plots` draws them from the GDS.
+
+![drawn OTA core](doc/ota_core_layout.png)
 
 ## Frame timing
 
