@@ -69,8 +69,66 @@ Reset-level sample kicked the island as reset opened
 Fold level in fast mode
    The first try at more folding-sink headroom kept the booster bias at 2.5 times in fast mode. The fold level grows with the square root of the booster current faster than the sinks' saturation voltage does, so it rose from 0.42 V to 0.65 V and put xcasn_o in triode at OUT 0.8 V (vds 0.151 V against vdsat 0.178 V, ss 3.0 V 70 C). The booster references now only double in fast mode, and the diode-side cascodes are sized between the two modes' current densities.
 
+OTA DC gain after the headroom repair
+   The loop bench prints the OTA's open-loop DC gain at OUT 0.8 V, 1.5 V and 2.25 V in both speed modes. In the clean-clone CI run of commit ccd7373, on the extracted core, it reads (dB):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - standard 0.8 V
+        - standard 1.5 V
+        - standard 2.25 V
+        - fast 0.8 V
+        - fast 1.5 V
+        - fast 2.25 V
+      * - typ, 0 C
+        - 110.4
+        - 112.1
+        - 97.8
+        - 110.4
+        - 112.5
+        - 102.2
+      * - typ, 70 C
+        - 109.4
+        - 111.0
+        - 99.0
+        - 105.7
+        - 111.0
+        - 104.6
+      * - slow, 0 C
+        - 111.2
+        - 111.6
+        - 96.0
+        - 110.8
+        - 111.9
+        - 99.7
+      * - slow, 70 C
+        - 109.9
+        - 110.5
+        - 96.9
+        - 107.3
+        - 110.3
+        - 100.7
+      * - fast, 0 C
+        - 105.6
+        - 112.0
+        - 99.5
+        - 107.0
+        - 112.7
+        - 104.4
+      * - fast, 70 C
+        - 105.1
+        - 110.8
+        - 101.0
+        - 100.7
+        - 111.1
+        - 106.8
+
+   The lowest, 96.0 dB, is at the top of the swing at the slow corner, where xcasp_o has the least room. Before the repair a copy of the loop deck on the schematic core read 108.2, 108.7 and 100.2 dB in standard mode and 105.7, 108.1 and 95.0 dB in fast mode at ss 3.0 V 70 C. The crossings' gains are in doc/crossings.rst.
+
 OUT dip when a track starts
-   A hold capacitor drawing 10 uA through R_s as its track starts pulls OUT down by about 0.12 V for under a microsecond. Raising the cascode branches from 4 uA to 15 uA moved it only from 126 mV to 115 mV at typ, because it is the hold current over the input pair's gm, divided by the feedback factor, and not slewing. The frame bench prints OUT's settling error at each sample instant. At the slow corner OUT is still 1.1 mV off at the reset sample and 2.6 mV at the signal sample, in the same direction, so the difference keeps about 1.3 fC.
+   A hold capacitor drawing 10 uA through R_s as its track starts pulls OUT down by about 0.12 V for under a microsecond. Raising the cascode branches from 4 uA to 15 uA moved it only from 126 mV to 115 mV at typ, because it is the hold current over the input pair's gm, divided by the feedback factor, and not slewing. The frame bench prints OUT's settling error at each sample instant. In the CI run of ccd7373, at the slow corner, OUT is still 1.1 mV off at the reset sample and up to 2.6 mV at the signal sample of the dark and high-gain frames, in the same direction, so the difference keeps about 1.3 fC. At the typical and fast corners both are under 0.23 mV.
 
 Missing start-up device not caught by the ramps
    With the start-up device removed, the startup bench still read a pass, because the supply ramps start the generator through the mirror gate's capacitance. The bench now also holds a second generator with its supply already on, released from the dead state, which stays dead without the start-up device and prints the run length.

@@ -15,32 +15,36 @@ wardscan is an in-pixel charge integrator with automatic gain switching for a CT
 
 ## Results
 
-The table is spec/table.md of the clean-clone CI run (.ci/run) of commit 0be5498 on 2026-12-21, every bench at every corner. Every figure is from schematics (transistor netlists with estimated wire loads). Nothing is extracted yet, and no figure comes from the model, which is not built. Rows with no figure stand in signoff/pending.
+The table is spec/table.md of the clean-clone CI run (.ci/run) of commit ccd7373 on 2026-12-21, every bench at every corner, with the last row from the drawn core's own configuration. The OTA core's four drawn leaves are simulated from their extraction (capacitance only, fingers merged), and the other blocks, the capacitor array and the wires between blocks from their schematics with estimated wire loads. signoff's status says "on the schematic" for a row whose bench holds any listed block as a schematic, so the Netlist column says which parts are extracted. No figure comes from the model, which is not built, and rows with no figure stand in signoff/pending. The last row but one is the project's own, the leakage at the crossing of fast devices, low supply and 0 C, kept since the leak bench once misread there (doc/crossings.rst).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Reconstructed charge error over both gain regions, typical corner, transistors | at most 2 | 0.061875 | % | typ | 0.061875 | 0.061875 | met on the schematic |
-| Reconstructed charge error over both gain regions, every corner, transistors | at most 2 | 0.17121 | % | slow | 0.019173 | 0.17121 | met on the schematic |
-| High-gain input-referred noise, 6.4 pF source, standard mode, with CDS and hold kT/C; estimate from .noise on transistors | at most 2000 | 1099.2 | e- | slow temp=70 | 885.84 | 1099.2 | met on the schematic |
-| Stretch: high-gain input-referred noise, 17.4 bits of full-scale charge over noise | at most 1200 | 1099.2 | e- | slow temp=70 | 885.84 | 1099.2 | met on the schematic (stretch) |
-| OTA phase margin in high gain, worse of both speed modes, transistors | at least 55 | 83.62 | deg | slow temp=0 | 83.62 | 83.817 | met on the schematic |
-| OTA phase margin in low gain, worse of both speed modes, transistors | at least 55 | 81.556 | deg | fast temp=0 | 81.556 | 81.686 | met on the schematic |
-| OTA phase margin in reset through the reset switch, worse of both speed modes, transistors | at least 45 | 77.75 | deg | slow temp=70 | 77.75 | 78.493 | met on the schematic |
-| Phase margin of the worse gain-boost loop, transistors | at least 45 | 59.977 | deg | fast temp=0 | 59.977 | 65.03 | met on the schematic |
-| Comparator preamplifier phase margin in auto-zero, transistors | at least 55 | 98.909 | deg | fast temp=0 | 98.909 | 105.2 | met on the schematic |
-| Low-to-high gain ratio under mismatch, untrimmed, transistors | at least 31.68, at most 32.32 | 32.028 |  | slow sample 6 | 31.981 | 32.028 | met on the schematic |
-| Charge error across the gain switch, share of the threshold charge, transistors | at most 0.1 | 0.044373 | % | fast | 0.042727 | 0.044373 | met on the schematic |
-| Summing-node leakage beyond the photodiode dark current at 70 C, transistors | at most 1 | 0.059184 | pA | slow temp=70 | 0.058185 | 0.059184 | met on the schematic |
-| Integral nonlinearity in high gain, share of full scale, model | at most 0.1 |  | % |  |  |  | not measured |
-| Integral nonlinearity in low gain, share of full scale, model | at most 0.1 |  | % |  |  |  | not measured |
-| Model against transistors on the held output at eight fast-mode currents, share of full scale | at most 0.5 |  | % |  |  |  | not measured |
-| Fast-mode supply power, transistors | at most 3 | 1.0277 | mW | typ | 1.0277 | 1.0277 | met on the schematic |
-| Bias generator start-up after the supply ramp, slowest of the ramps, transistors | at most 50 | 0.060138 | us | slow temp=70 | 0.039694 | 0.060138 | met on the schematic |
-| Self-checking sequencer bench against its reference model, failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations of the sequencer after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Reconstructed charge error over both gain regions, typical corner, transistors | at most 2 | 0.11377 | % | typ | 0.11377 | 0.11377 | met on the schematic | extracted core, other blocks schematic |
+| Reconstructed charge error over both gain regions, every corner, transistors | at most 2 | 0.15194 | % | slow | 0.060624 | 0.15194 | met on the schematic | extracted core, other blocks schematic |
+| High-gain input-referred noise, 6.4 pF source, standard mode, with CDS and hold kT/C; estimate from .noise on transistors | at most 2000 | 1080.8 | e- | slow temp=70 | 884.8 | 1080.8 | met on the schematic | extracted core, other blocks schematic |
+| Stretch: high-gain input-referred noise, 17.4 bits of full-scale charge over noise | at most 1200 | 1080.8 | e- | slow temp=70 | 884.8 | 1080.8 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| OTA phase margin in high gain, worse of both speed modes, transistors | at least 55 | 85.686 | deg | typ temp=70 | 85.686 | 85.72 | met on the schematic | extracted core, other blocks schematic |
+| OTA phase margin in low gain, worse of both speed modes, transistors | at least 55 | 83.841 | deg | fast temp=70 | 83.841 | 84.141 | met on the schematic | extracted core, other blocks schematic |
+| OTA phase margin in reset through the reset switch, worse of both speed modes, transistors | at least 45 | 80.161 | deg | slow temp=70 | 80.161 | 81.179 | met on the schematic | extracted core, other blocks schematic |
+| Phase margin of the worse gain-boost loop, transistors | at least 45 | 65.919 | deg | fast temp=0 | 65.919 | 69.808 | met on the schematic | extracted core, other blocks schematic |
+| Comparator preamplifier phase margin in auto-zero, transistors | at least 55 | 97.603 | deg | fast temp=0 | 97.603 | 104.31 | met on the schematic | schematic (comparator) |
+| Low-to-high gain ratio under mismatch, untrimmed, transistors | at least 31.68, at most 32.32 | 31.955 |  | fast sample 8 | 31.955 | 32.009 | met on the schematic | extracted core, other blocks schematic |
+| Charge error across the gain switch, share of the threshold charge, transistors | at most 0.1 | 0.01671 | % | slow | 0.008481 | 0.01671 | met on the schematic | extracted core, other blocks schematic |
+| Summing-node leakage beyond the photodiode dark current at 70 C, transistors | at most 1 | 0.060627 | pA | typ temp=70 | 0.048175 | 0.060627 | met on the schematic | extracted core, other blocks schematic |
+| Integral nonlinearity in high gain, share of full scale, model | at most 0.1 |  | % |  |  |  | not measured | model, not built |
+| Integral nonlinearity in low gain, share of full scale, model | at most 0.1 |  | % |  |  |  | not measured | model, not built |
+| Model against transistors on the held output at eight fast-mode currents, share of full scale | at most 0.5 |  | % |  |  |  | not measured | not built |
+| Fast-mode supply power, transistors | at most 3 | 1.3007 | mW | typ | 1.3007 | 1.3007 | met on the schematic | extracted core, other blocks schematic |
+| Bias generator start-up after the supply ramp, slowest of the ramps, transistors | at most 50 | 0.15995 | us | slow temp=70 | 0.11846 | 0.15995 | met on the schematic | schematic (bias generator) |
+| Self-checking sequencer bench against its reference model, failures | at most 0 |  |  |  |  |  | not measured | not built |
+| Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | not built |
+| Routing violations of the sequencer after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | not built |
+| Worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Summing-node leakage at ff 3.0 V 0 C, transistors | at most 1 | 0.065623 | pA | fast temp=0 vdd=3.0 | 0.065623 | 0.065623 | met on the schematic | extracted core, other blocks schematic |
+| OTA phase margin in low gain through the drawn gain switch, worse of both speed modes, extracted core | at least 55 | 83.841 | deg | fast temp=70 | 83.841 | 84.141 | met | extracted core, other blocks schematic (ota_core configuration) |
+
+In the same run the drawn core passed DRC with no error and LVS on all four leaves (SIGNOFF PASS of signoff/ota_core.toml), both planted faults failed their rows, and the tests passed (74). At the typical corner the frame bench read gain flag 0 on the dark and the three high-gain frames and 1 on the others, k = 0.8633 pC/V and Q_L = 12.8 fC, and the low-gain frames rebuilt to 15.617 pC and 31.627 pC against 15.6 pC and 31.59 pC. The high-gain frames' errors against the threshold charge were 0 (fitted), 0.0054 % and -0.0033 %. The late frame tripped on the last strobe, at cycle 3171, at every corner.
 
 ## Use
 
@@ -115,18 +119,20 @@ k is the high-gain charge per column volt and Q_L = 32 k (col_r,dark,low - col_r
 
 ## Simulation time
 
-The frame bench runs its eight frames (dark, forced low-gain dark, 0.8 nA, 1.8 nA, 0.2 nA, the late frame, 40 nA and 81 nA) as parallel single-frame runs of 408 us each, one ngspice thread a run. The late frame's current is set from the cap corner so that it crosses the threshold between the last two strobes. Clock edges that move no analog node set no time point, so the largest step is 125 ns, and the strobes set most of the cost. Each strobe costs about 2 core-seconds, whatever its spacing. The figures below are CPU time of single runs at the typical corner on a machine shared with other runs.
+The clean-clone CI run of commit ccd7373 on 2026-12-21, with an empty HOME, took 13 min 29 s of wall time on 8 cores and 4,556 core-seconds of CPU (4,499 s user and 57 s sys from `time`). Held to two cores the same CPU would take about 38 minutes, inside CI's 120, though that run was not made this time. The tests took 106 s of wall time, the drawn core's configuration about a minute, and the channel's sign-off 473 s for its rows and 162 s for the two planted faults.
 
-| Frame | Strobes | Schematic core | Drawn core, extracted |
+The frame bench runs its eight frames (dark, forced low-gain dark, 0.8 nA, 1.8 nA, 0.2 nA, the late frame, 40 nA and 81 nA) as parallel single-frame runs of 408 us each, one ngspice thread a run. The late frame's current is set from the cap corner so that it crosses the threshold between the last two strobes. Clock edges that move no analog node set no time point, so the largest step is 125 ns and the strobes set most of the cost. Run alone at the typical corner on the same commit (`signoff sim signoff/wardscan.toml frame --corner typ`, 8 frames on 8 cores), the bench took 878 core-seconds, and with one frame a core each frame's wall time is its CPU time:
+
+| Frame | Strobes | Seconds per simulated us | Core-seconds |
 |---|---|---|---|
-| strobing all through (dark) | 52 | 152 core-s, 0.37 s per us | 202 core-s, 0.50 s per us |
-| no strobes (forced high gain) | 0 | 44 core-s, 0.11 s per us | 73 core-s, 0.18 s per us |
-| strobing at 1 MHz, before the spacing grew with time | 387 | 1.7 s per us over the first 60 us | |
+| strobing all through (dark, high_1 to high_3, late) | 52 | 0.30 to 0.35 | 122 to 143 |
+| switching at 30 us and 19 us (low_1, low_2) | 18, 10 | 0.21, 0.17 | 86, 70 |
+| forced low gain from reset (dark_low) | 0 | 0.095 | 39 |
 
-The whole bench took 1186, 938 and 1532 core-seconds at the typical, slow and fast corners on the schematic core, and 1618 at the typical corner with the drawn core extracted. The six frames of the earlier bench took 2868 core-seconds at the typical corner on the same machine.
+In the CI run, with all benches of all corners sharing the cores, a strobing frame took 1.02 s to 1.09 s of wall time per simulated microsecond. Before the strobe spacing grew with time, a frame strobed 387 times and took 1.7 core-seconds per simulated microsecond on the schematic core.
 
-A run that stops with "timestep too small" is tried again at trtol 1 with a 125 ns, then 23 ns, then 37 ns largest step, and the bench prints each frame's attempts. The Icarus shim reports a time reversal after a rejected analog step. Frames showed 0 to 3 of them, and every control edge lay within 0.16 ns of the 125 ns clock grid. The bench fails a frame with a control edge more than 5 ns off the grid, and prints both counts.
+A run that stops with "timestep too small" is tried again at trtol 1 with a 125 ns, then 23 ns, then 37 ns largest step, and the bench prints each frame's attempts. Every frame of the CI run ran through at its first attempt. The Icarus shim reports a time reversal after a rejected analog step: the CI run's 24 frames showed 0 to 3 each (11 in all), and every control edge lay within 0.2 ns of the 125 ns clock grid. The bench fails a frame with a control edge more than 5 ns off the grid, and prints both counts.
 
 ## Open items
 
-Every row that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason. CI prints the list.
+Every row that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason, and CI prints the list. Open now are the channel model with its INL rows and its agreement with the transistors, the sequencer's self-checking bench, reset test and OpenROAD flow, the planted faults of the model and the logic, and the datasheet. Every transistor row is met.
