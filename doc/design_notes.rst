@@ -158,7 +158,7 @@ Charge across the gain switch misread
    The switch bench first read 0.03 % at typ but 0.23 % at slow and 0.31 % at fast in standard mode, against 0.1 %, and its known-answer case read a planted 850 aC as 0.080 % where 0.100 % was planted. Both faults were in the measurement. An avg measure ends its window at the first time point past the edge, up to a 20 ns step late, and on the low-gain slope that moved a window's mean by about 12 uV, a third of the 31 uV that 850 aC makes on 32 units. Both lines had also been taken against the island level of the high-gain region, but the island moves by OUT's step over the OTA gain (37 uV in standard mode and 21 uV in fast mode at typ), and low gain multiplies that by 32 into 0.12 % of the threshold charge. The bench now linearizes OUT and the island onto a 5 ns grid, fits each region's line by least squares over windows taken by index, and takes each line against its own region's island level. The planted case then reads 0.0996 % in both modes, which is 850 aC on the measured 853.5 fF, and the error is 0.043 % at typ, 0.043 % at slow and 0.044 % at fast (standard mode, single-corner switch bench runs of this change). The circuit was not changed.
 
 Loop bench cost
-   Each analysis of the loop deck re-ran the operating point through gmin stepping, and the comparator in the same deck made each one about four times as expensive, so a run took about 200 core-seconds. The comparator now sits in a .if block that joins only for its own runs, the operating point is taken once with noopiter and gminfactor 5, one probed copy of the integrator serves every configuration, and the reset configurations skip the booster probes. A run takes 52 to 63 core-seconds on the unmerged extraction. ngspice names a source inside the nested definition as v.xprobe.v.xint.xota.vp_out.
+   Each analysis of the loop deck re-ran the operating point through gmin stepping, and the comparator in the same deck made each one about four times as expensive, so a run took about 200 core-seconds. The comparator now sits in a .if block that joins only for its own runs, each operating point skips the plain Newton attempt and steps gmin by a factor of 5 (noopiter, gminfactor=5), one probed copy of the integrator serves every configuration, and the reset configurations skip the booster probes. A run takes 52 to 63 core-seconds on the unmerged extraction. ngspice names a source inside the nested definition as v.xprobe.v.xint.xota.vp_out.
 
 Frame bench set-up
    From all nodes at zero, the fast corner stalled within the first 0.2 us under trtol 3, at the reference node. The references, island and OUT now start at their reset levels. The grid check first tripped on the asynchronous reset edge at 52 ns, 51.4 ns off the grid, so edges before rst_n is released are not checked. OUT also showed a 1.53 V glitch 50 ps after the initial conditions, so peaks are taken after reset opens. A settling measure with avg failed with "out of interval" on 125 ns steps, so OUT is first interpolated onto a 5 ns grid.

@@ -190,8 +190,8 @@ The first cut was read again by three readings (circuits, benches, and logic wit
      - CI would miss 120 minutes on a 2-core machine
      - 7,770 core-seconds already, and two more frames a corner, the model's fast frames and a fault rerunning them reach about 14,300, over the 14,400 that two cores give in 120 minutes
      - high
-     - Strobes on a growing spacing (row 25), a 125 ns largest step in the frames, the loop bench's operating point computed once per configuration, Magic's fingers merged into one device each in the netlists that the benches simulate, abstol 1e-13 in the switch bench, and the known-answer cases on schematics
-     - clean-clone CI under time (README)
+     - Strobes on a growing spacing (row 25), a 125 ns largest step in the frames, the comparator joined to the loop deck only for its own runs, with cheaper operating points (noopiter, gminfactor 5), Magic's fingers merged into one device each in the netlists that the benches simulate, abstol 1e-13 in the switch bench, and the known-answer cases on schematics
+     - clean-clone CI under time: 4,556 core-seconds and 13 min 29 s on 8 cores for commit ccd7373 (README)
    * - 25
      - The 1 MHz strobes set the CI time
      - 387 strobes a standard frame at about 2 core-seconds each were 80 % of a frame's cost

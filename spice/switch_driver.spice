@@ -35,8 +35,8 @@ xpb4 b bb vdd vdd sg13_hv_pmos w=8u l=0.45u                    ; as xpa4
 xnb4 b bb vss vss sg13_hv_nmos w=4u l=0.45u                    ; as xna4
 
 * a second copy of a on its own wire, for small loads kept away from a's route
-xpa5 a_copy ab vdd vdd sg13_hv_pmos w=1u l=0.45u
-xna5 a_copy ab vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpa5 a_copy ab vdd vdd sg13_hv_pmos w=1u l=0.45u                  ; minimum inverter, drives one 0.6 um gate
+xna5 a_copy ab vss vss sg13_hv_nmos w=0.5u l=0.45u                ; half the pmos for a mid-rail threshold
 
 * wire loads
 xw1 ad1 vss cparasitic c=3f
