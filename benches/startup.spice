@@ -20,6 +20,8 @@ xload6 ibp_sh ibp_sh sense sense sg13_hv_pmos w=4u l=2u
 * the start-up devices work. The operating point holds the .ic nodes, and each run then releases them.
 vdd_on vdd_on 0 {vdd}
 xbias_dead vdd_on 0 fast vdd_on dead_ibp_ota dead_ibn_ota dead_ibp_bst dead_ibn_bst dead_ibp_cmp dead_ibp_sh bias_gen
+
+* the same reference loads as the ramped copy
 xdead1 dead_ibp_ota dead_ibp_ota vdd_on vdd_on sg13_hv_pmos w=4u l=2u
 xdead2 dead_ibn_ota dead_ibn_ota 0 0 sg13_hv_nmos w=4u l=2u
 xdead3 dead_ibp_bst dead_ibp_bst vdd_on vdd_on sg13_hv_pmos w=2u l=2u
