@@ -119,7 +119,7 @@ k is the high-gain charge per column volt and Q_L = 32 k (col_r,dark,low - col_r
 
 ## Simulation time
 
-The clean-clone CI run of commit ccd7373 on 2026-12-21, with an empty HOME, took 13 min 29 s of wall time on 8 cores and 4,556 core-seconds of CPU (4,499 s user and 57 s sys from `time`). Held to two cores the same CPU would take about 38 minutes, inside CI's 120, though that run was not made this time. The tests took 106 s of wall time, the drawn core's configuration about a minute, and the channel's sign-off 473 s for its rows and 162 s for the two planted faults.
+The clean-clone CI run of commit ccd7373 on 2026-12-21, with an empty HOME, took 13 min 29 s of wall time on 8 cores and 4,556 core-seconds of CPU (4,499 s user and 57 s sys from `time`). A clean-clone run of commit 76e9b20, which changes only documents and comments, gave the same table in 13 min 10 s and 4,705 core-seconds (4,650 s user and 55 s sys). Held to two cores either run's CPU would take about 40 minutes, inside CI's 120, though no run was held to two cores this time. The tests took 106 s of wall time, the drawn core's configuration about a minute, and the channel's sign-off 473 s for its rows and 162 s for the two planted faults.
 
 The frame bench runs its eight frames (dark, forced low-gain dark, 0.8 nA, 1.8 nA, 0.2 nA, the late frame, 40 nA and 81 nA) as parallel single-frame runs of 408 us each, one ngspice thread a run. The late frame's current is set from the cap corner so that it crosses the threshold between the last two strobes. Clock edges that move no analog node set no time point, so the largest step is 125 ns and the strobes set most of the cost. Run alone at the typical corner on the same commit (`signoff sim signoff/wardscan.toml frame --corner typ`, 8 frames on 8 cores), the bench took 878 core-seconds, and with one frame a core each frame's wall time is its CPU time:
 
