@@ -18,7 +18,7 @@ module wardscan_seq (
     output logic gain_flag
 );
 
-    // force_gain[0] holds high gain, force_gain[1] holds low gain
+    // force_gain[0] holds high gain and wins over force_gain[1], which holds low gain
     localparam logic [11:0] STANDARD_LAST = 12'd3199;
     localparam logic [11:0] FAST_LAST = 12'd799;
 
@@ -26,20 +26,36 @@ module wardscan_seq (
     logic [11:0] next_count;
     logic [11:0] last;
     logic        next_fast;
+    logic        force_high;
     logic        primed;
+    logic        next_primed;
     logic        running;
     logic [1:0]  sync;
     logic        frame_end;
+    logic [1:0]  release_sync;
+    logic        reset_n;
+
+    // reset release
+    // rst_n asserts at once but releases through two flops, so a release near an edge can't leave part of the logic in reset
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign reset_n = release_sync[1];
 
     // frame counter
     assign last = fast ? FAST_LAST : STANDARD_LAST;
-    // the first edge after reset starts a frame, so speed is sampled then too
+    // the first edge after reset starts a frame, so speed and the forces are sampled then too
     assign frame_end = !running || count == last;
     assign next_count = frame_end ? 12'd0 : count + 12'd1;
     assign next_fast = frame_end ? speed : fast;
+    assign next_primed = primed || (running && count == last);
 
     function automatic logic in_window(input logic [11:0] value, input logic [11:0] low, input logic [11:0] high);
-        return value >= low && value <= high;
+        in_window = value >= low && value <= high;
     endfunction
 
     // strobe starts every 8 cycles up to 128 cycles after reset opens, then 8 to each doubling of
@@ -64,7 +80,7 @@ module wardscan_seq (
             rst_d = in_window(next_count, 0, 31);
             az_d = in_window(next_count, 0, 19);
             cmp_sel_d = in_window(next_count, 22, 799);
-            read_d = primed && in_window(next_count, 0, 19);
+            read_d = next_primed && in_window(next_count, 0, 19);
             clamp_r_d = in_window(next_count, 21, 44);
             track_r_d = in_window(next_count, 30, 45);
             clamp_s_d = in_window(next_count, 780, 796);
@@ -75,7 +91,7 @@ module wardscan_seq (
             rst_d = in_window(next_count, 0, 63);
             az_d = in_window(next_count, 0, 51);
             cmp_sel_d = in_window(next_count, 54, 3199);
-            read_d = primed && in_window(next_count, 0, 31);
+            read_d = next_primed && in_window(next_count, 0, 31);
             clamp_r_d = in_window(next_count, 48, 76);
             track_r_d = in_window(next_count, 56, 77);
             clamp_s_d = in_window(next_count, 3180, 3196);
@@ -88,10 +104,11 @@ module wardscan_seq (
     // the comparator is read only after this frame's first strobe has passed the synchroniser
     assign accept = fast ? in_window(count, 52, 772) : in_window(count, 84, 3172);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             count <= 12'd0;
             fast <= 1'b0;
+            force_high <= 1'b0;
             primed <= 1'b0;
             running <= 1'b0;
             sync <= 2'b00;
@@ -111,8 +128,9 @@ module wardscan_seq (
             fast <= next_fast;
             sync <= {sync[0], cmp};
             running <= 1'b1;
-            if (running && count == last)
-                primed <= 1'b1;
+            primed <= next_primed;
+            if (frame_end)
+                force_high <= force_gain[0];
 
             rst <= rst_d;
             az <= az_d;
@@ -123,14 +141,12 @@ module wardscan_seq (
             clamp_s <= clamp_s_d;
             track_s <= track_s_d;
             // no strobes once the decision is taken or the gain is forced, saving the latch's kicks and power
-            strobe <= strobe_d && !gain_low && force_gain == 2'b00;
+            strobe <= strobe_d && !gain_low && !force_high;
 
             // gain switch
             if (frame_end)
-                gain_low <= force_gain[1];
-            else if (force_gain[1])
-                gain_low <= 1'b1;
-            else if (!force_gain[0] && accept && sync[1])
+                gain_low <= force_gain[1] && !force_gain[0];
+            else if (!force_high && accept && sync[1])
                 gain_low <= 1'b1;
 
             if (count == (fast ? 12'd781 : 12'd3181))

@@ -1,0 +1,72 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic)
+
+FINISH = "/run/benches/logic_tb.sv:384: $finish called at 53075625000 (1ps)"
+PASSED = f"bench end: cycles 424605, frames 93, resets 485, failures 0\n{FINISH}\n"
+FAILED = ("failure: cycle 375325, standard frame cycle 54, az is 1, expected 0\n"
+          "failure: cycle 375325, standard frame cycle 54, az overlaps cmp_sel\n"
+          f"bench end: cycles 379271, frames 76, resets 452, failures 2\n{FINISH}\n")
+RESET = "unknown: copy 1, asserted, gain_flag is x at 101 ns\nreset test end: checks 158640, unknowns 1\n"
+
+
+def test_summaries_are_read():
+    assert logic.bench_summary(PASSED) == (424605, 93, 485, 0)
+    assert logic.bench_summary(FAILED) == (379271, 76, 452, 2)
+    assert logic.reset_summary(RESET) == (158640, 1)
+
+
+def test_failures_past_the_print_limit_are_counted():
+    lines = [f"failure: cycle {cycle}, fast frame cycle 19, az is 1, expected 0" for cycle in range(logic.PRINT_LIMIT)]
+    lines.append(f"failures after the first {logic.PRINT_LIMIT} are counted and not printed")
+    lines.append("bench end: cycles 5000, frames 4, resets 2, failures 2500")
+    assert logic.bench_summary("\n".join(lines))[-1] == 2500
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    FINISH,
+    "bench stopped at its limit of 1000000 cycles\n" + FINISH,
+    PASSED.replace("failures 0", "failures zero"),
+    PASSED.replace("failures 0", "failures 1"),
+    PASSED + PASSED,
+    "WARNING: benches/logic_model.sv:140: array index out of range\n" + PASSED,
+    "bench end: cycles 0, frames 0, resets 0, failures 0\n",
+    FAILED.replace("failures 2", "failures 3"),
+    PASSED.replace(FINISH, "failure: cycle 3, fast frame cycle 0, rst is 0, expected 1"),
+])
+def test_missing_or_garbled_bench_output_fails(text):
+    with pytest.raises(ValueError):
+        logic.bench_summary(text)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RESET.replace("unknowns 1", "unknowns 0"),
+    RESET.replace("checks 158640", "checks 0").replace("unknown: copy 1, asserted, gain_flag is x at 101 ns\n", ""),
+    RESET.replace("reset test end", "reset test stopped"),
+])
+def test_missing_or_garbled_reset_output_fails(text):
+    with pytest.raises(ValueError):
+        logic.reset_summary(text)
+
+
+# the reset test itself, on the product and on a copy whose gain flag has no reset value
+@pytest.mark.parametrize("broken, least", [(False, 0), (True, 1)])
+def test_reset_test_finds_an_unreset_register(tmp_path, broken, least):
+    source = (ROOT / "rtl" / "wardscan_seq.sv").read_text()
+    if broken:
+        assert source.count("gain_flag <= 1'b0;") == 1
+        source = source.replace("gain_flag <= 1'b0;", "")
+    copy = tmp_path / "wardscan_seq.sv"
+    copy.write_text(source)
+    sources = [ROOT / "benches" / "logic_reset_tb.sv", ROOT / "rtl" / "wardscan_seq_cosim.sv", copy]
+    checks, unknowns = logic.reset_summary(logic.simulate("logic_reset_tb", sources, tmp_path))
+    assert checks > 0
+    assert (unknowns >= least) if broken else unknowns == 0
