@@ -34,8 +34,12 @@ extracted: layout
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
+# datasheet curves from the model bench of a sign-off run, and the core's layout
+MODEL_RUN ?= build/signoff/wardscan/spec/model/typ
+
 plots: layout
 	$(KLAYOUT) -r layout/plot_core.py
+	$(PYTHON) doc/plots.py $(MODEL_RUN) doc
 
 bench: sequencer extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)

@@ -21,7 +21,7 @@ cref vref 0 20p
 xbias vdd 0 fast_on fast_off ibp_ota ibn_ota ibp_bst ibn_bst ibp_cmp ibp_sh bias_gen
 xload_sh ibp_sh ibp_sh vdd vdd sg13_hv_pmos w=4u l=2u
 xprobe vdd 0 vref island out ibp_ota ibn_ota ibp_bst ibn_bst rst rstb sh shb sj sjb sh integrator_probed
-cpd island 0 6.4p
+cpd island 0 {photodiode}
 ipd island 0 dc 0 ac 0
 cload out 0 0.2p
 lhold out hold 1G
@@ -94,6 +94,11 @@ cqb_cell qb_cell 0 10f
 
 .csparam supply = {vdd}
 
+* the bench photodiode, and the smallest one on the model's noise curve, where the high-gain loop is fastest
+.param photodiode=6.4p
+.csparam bench_photodiode = {photodiode}
+.csparam small_photodiode = 1p
+
 * Plain Newton never converges here from the initial guess, so the operating point goes straight
 * to gmin stepping, in steps of 5. This halves the iterations of each of the eighty or so operating points.
 .options noopiter gminfactor=5
@@ -102,18 +107,27 @@ cqb_cell qb_cell 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* a reset evaluates the deck's values again, so the bench photodiode is kept before the first one
+set bench_photodiode = $&bench_photodiode
 
 * a tian pair for each configuration (rst sh sj switches, out levels), read by wardscan.loop. The boosters
 * are probed at every level of both gains, and the reset configurations add nothing to their operating point.
 foreach mode 0 1
   alter vfast dc = $mode*supply
   alter vfastb dc = (1 - $mode)*supply
-  foreach config high low reset reset_low
+  foreach config high low reset reset_low high_small
     set switches = ( 0 1 0 )
     set levels = ( 0.8 1.5 2.1 )
     strcmp low $config low
     strcmp reset $config reset
     strcmp reset_low $config reset_low
+    strcmp small $config high_small
+    if $small = 0
+      alterparam photodiode = $&small_photodiode
+      reset
+      alter vfast dc = $mode*supply
+      alter vfastb dc = (1 - $mode)*supply
+    end
     if $low = 0
       set switches = ( 0 0 1 )
     end
@@ -134,7 +148,7 @@ foreach mode 0 1
     foreach level $levels
       alter vhold dc = $level - 0.8
       set probes = ( out gate_n gate_p )
-      if $reset = 0 or $reset_low = 0
+      if $reset = 0 or $reset_low = 0 or $small = 0
         set probes = ( out )
       end
       foreach probe $probes
@@ -160,6 +174,10 @@ foreach mode 0 1
       end
     end
   end
+  alterparam photodiode = $bench_photodiode
+  reset
+  alter vfast dc = $mode*supply
+  alter vfastb dc = (1 - $mode)*supply
 
   * open-loop gain of the ota, high gain; 20 Hz is above the fixture's resonances and under the ota's first pole
   alter vrst dc = 0

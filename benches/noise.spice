@@ -10,6 +10,7 @@ xload5 ibp_cmp ibp_cmp vdd vdd sg13_hv_pmos w=4u l=2u
 
 * references and photodiode
 .param tracking=1 ac_photo=1 ac_ref=0
+.param photodiode=6.4p
 vref_source vref_in 0 dc 0.8 ac {ac_ref}
 rref vref_in vref 1k
 cref vref 0 10p
@@ -17,12 +18,12 @@ vclamp_source vclamp_in 0 1.5
 rclamp vclamp_in vclamp 1k
 cclamp vclamp 0 10p
 iphoto island 0 dc 0 ac {ac_photo}
-cdiode island 0 6.4p
+cdiode island 0 {photodiode}
 
 * reset operating point held by a noiseless inductor across c
 lhold out island 1g
 
-* high gain and integrating, with both samples tracking or both held and the row selected
+* high gain and integrating, with the reset sample tracking, or both samples held and the row selected
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vsh sh 0 {vdd}
@@ -41,7 +42,9 @@ vhold_on hold 0 {vdd*(1 - tracking)}
 vhold_off holdb 0 {vdd*tracking}
 von on 0 {vdd}
 voff off 0 0
-xsh vdd 0 out vref vclamp clamp clampb track trackb hold holdb clamp clampb track trackb hold holdb on off ibp_sh col_r col_s sample_hold
+* C_S stays held while C_R tracks, as in a frame, because both tracking through the one R_s would
+* double the load on it and read the OTA's noise through a band half as wide
+xsh vdd 0 out vref vclamp clamp clampb track trackb hold holdb off on off on on off on off ibp_sh col_r col_s sample_hold
 ccol_r col_r 0 5p
 ccol_s col_s 0 5p
 

@@ -168,3 +168,36 @@ Hold kT/C counted twice
 
 Switch bench tolerance
    At abstol 1e-16 the switch bench took 294 core-seconds on the schematic. At 1e-13 the two errors moved by 1.7 aC and 2.1 aC, under 0.3 % of the limit, and it takes a third of the time, so the bench runs at abstol 1e-13 with reltol 1e-6, vntol 1e-9 and chgtol 1e-20.
+
+Noise bench tracked both hold capacitors
+   The noise bench tracked C_R and C_S together through the one R_s, which doubled the load on R_s and narrowed the band through which the OTA's noise reaches a sample (an effective lag of about 500 ns against 210 ns in a frame). The model's noise, with the lag of a frame, read 12 % to 14 % above that bench at 6.4 pF, and put the estimate at fault. C_S is now held while C_R tracks, as in a frame. The worst figure went from 1081 e- (CI run of ccd7373, slow corner at 70 C) to 1204 e- (single-corner noise run at slow), which missed the 1200 e- stretch. The model's noise then agreed with the bench within 2 % at 1 pF, 6.4 pF and 12 pF (model bench at typ).
+
+Stretch noise
+   Two changes to the sample-and-hold were run against the 1200 e- stretch, in single-corner runs at the slow corner. R_s at 150 kOhm with 2 pF holds narrowed the OTA's noise band to 1128 e-, but C_S then settled for only about 5 time constants in its 15-cycle track at the slow corner, the frame bench's charge error rose from 0.15 % to 0.46 %, and the model's hold transfer left a 361 uV residual and an INL of 0.088 %. That change was dropped. Holds of 2.5 pF with R_s at 80 kOhm keep R_s C_h and the settling as before and lower the hold kT/C term, giving 1181 e- at 70 C, with the model's INL unchanged (0.017 %) and the frame bench's charge error at 0.23 % at slow. The larger holds draw more charge from OUT when a track starts, so the settling error of OUT at the signal sample grew from 2.6 mV (CI run of ccd7373) to 3.0 mV, and the high-gain slope absorbs most of it.
+
+Model
+-----
+
+The model and its parameters
+   Every parameter of the channel model comes from block runs that the model and agreement benches make at their own corner (wardscan/blocks.py). At the typical corner they gave C = 854.1 fF, a ratio of 31.975, 0.354 fC of reset injection on the island for each unit (Q_L = 11.0 fC), -0.016 % of the threshold charge across the gain switch, 249 fF on the island besides the photodiode, a trip level of 1.7996 V, at least 98.1 dB of OTA gain, an R_s C_h lag of 210 ns, an integrator lag of 56 ns (standard) and 30 ns (fast), and a hold-chain gain of 0.98964 (single-corner model bench run at typ while it was built). The INL is set by the hold chain's bow alone. With that chain made linear the INL falls to 0.0004 % or less at every corner, and infinite OTA gain or zero leakage leave it unchanged.
+
+Planted fault for the model
+   A booster left unconnected (both output cascode gates on the booster references) lowered the least OTA gain to 52 dB but moved the INL only to 0.069 % in high gain and 0.011 % in low gain, under the 0.1 % rows, because finite gain shifts each region's slope far more than it bends it. The planted fault is therefore the column followers' n-wells put on vdd instead of on their own sources, which lowers the hold gain to 0.66 and bends it with the held level: 0.451 % in high gain and 0.529 % in low gain in a single-corner model bench run at typ on a patched copy.
+
+Small photodiode never applied in the loop deck
+   The loop deck's second photodiode was a .csparam, which makes a vector and not a control variable, so $small_photodiode read empty and its alterparam was skipped. The deck now reads it with $&. A later reset evaluated the .csparam values again, so the fast-mode runs after the "restored" bench value kept 1 pF and read pm_low 71.8 and pm_reset 63.6 degrees. The bench value is now kept in a control variable before the first reset.
+
+OTA input sweep at tight tolerances
+   A DC sweep of the OTA input at reltol 1e-6 and 1e-7 failed to converge. The gain against OUT level is taken from a 20 Hz .ac at 15 OUT levels instead, with one operating point for the offset.
+
+Leak fixture at 27 C
+   In high gain at 27 C, with OUT forced to 2.0 V or above, both sweeps and single operating points (reltol 1e-6 and 1e-8) landed on a solution with about 28 pA into the island, while at 70 C the curve is a smooth 29 fA to 30 fA. The model's high-gain leakage levels stop at 1.85 V. The cause was not found, and it resembles the 27 pA misread at ff 3.0 V 0 C kept as a row of its own.
+
+Hold transfer residual
+   The hold chain's fitted transfer first left 156 uV of residual. The references had 10 kOhm and 100 nF (a memory of 1 ms from one level to the next) and the levels were unordered. The channel's 1 kOhm and 10 pF references, rising levels and columns emptied to 0 V before each read, as in the frame bench, leave 11 uV at typ. An ac source on vclamp had also made the lag read 8 ns instead of 210 ns, so the ac drive is now on the OUT source alone. The hold and comparator decks first ran on an ideal 5 uA bias and put the columns 11.8 mV away from the frames' levels, so they now use bias_gen.
+
+Integrator lag in fast frames
+   The model's held difference drifted to 0.23 % of full scale from the transistor frames at 81 nA in fast mode, because it had no lag of the integrator behind a ramp. That lag is now taken from the phase of the measured noise gain, and the largest difference at typ fell to 0.011 %.
+
+Noise gain near the crossover
+   A single-pole noise gain overestimated the OTA's noise near 1 MHz. The model uses the measured complex noise gain, closed again at each photodiode's feedback factor.

@@ -27,7 +27,7 @@ Findings on the plan
      - With az held while cmp_sel rose, the input capacitor stored the reset level of OUT, the threshold fell to about 0 V and every frame switched gain
      - high
      - az ends two cycles before cmp_sel rises (cycles 51 and 54 in standard mode, 19 and 22 in fast mode)
-     - frame bench requires gain_flag 0 on the dark and high-gain frames; the sequencer's self-checking bench is not built yet (pending)
+     - frame bench requires gain_flag 0 on the dark and high-gain frames; the sequencer's self-checking bench asserts on every cycle that az and cmp_sel never overlap (logic_bench), and the planted fault logic_az_late, az released three cycles late, fails it
    * - 3
      - Loop stability was judged only with OUT at VREF
      - S_join's on-resistance rises with OUT, moving its pole-zero pair with the 31 units towards the crossover where the bench never looked
@@ -97,12 +97,12 @@ A later reading of the plan, again by calculation alone, raised two cases. Both 
      - clamp_s released on the edge that closes the reset switch and releases gain_low, so a late clamp would have followed OUT as it collapsed towards VREF, losing up to 0.5 % of the signal a nanosecond
      - medium
      - clamp_s is released after cycle 3196 and track_s after cycle 3197 (796 and 797 in fast mode), two cycles before reset, and the reset-level sample ends two cycles earlier (clamp_r to 76, track_r to 77) to keep the 390 us spacing. Moving its start too left the reset-level kick on the island as reset opened and, in fast mode, a clamp inside the row read; both are mended in the timing table of the README (design notes)
-     - frame bench checks in every run that the samples are 3120 cycles apart and that reset follows the signal sample by at least 100 ns; the order is a required assertion of the sequencer's self-checking bench, which is not built yet
+     - frame bench checks in every run that the samples are 3120 cycles apart and that reset follows the signal sample by at least 100 ns; the sequencer's self-checking bench asserts that clamp_s and then track_s release at least a cycle before rst, gain_low or cmp_sel change (logic_bench)
 
 Review of the first cut
 -----------------------
 
-The first cut was read again by three readings (circuits, benches, and logic with CI), with short single-corner runs where a run settled a question, and the plan for the drawn core was read against the sign-off tool's rules. Rows 12 to 21 are the repairs that came of it and rows 22 to 24 the configuration findings. Row 25 is the change of the strobe timing that the CPU budget required, reviewed in the same way.
+The first cut was read again by three readings (circuits, benches, and logic with CI), with short single-corner runs where a run settled a question, and the plan for the drawn core was read against the sign-off tool's rules. Rows 12 to 21 are the repairs that came of it and rows 22 to 24 the configuration findings. Row 25 is the change of the strobe timing that the CPU budget required, reviewed in the same way. Rows 26 to 28 are the findings of that reading on the sequencer, the flow and the model's noise curve, fixed in the work that followed.
 
 .. list-table::
    :header-rows: 1
@@ -197,4 +197,22 @@ The first cut was read again by three readings (circuits, benches, and logic wit
      - 387 strobes a standard frame at about 2 core-seconds each were 80 % of a frame's cost
      - medium
      - Strobes every 8 cycles until 128 cycles after reset opens, then 8 for each doubling of the time since, and one at the last slot (3168, or 768 in fast mode): 52 strobes a standard frame and 35 a fast one. A crossing at time t is decided within t/8, so OUT overshoots the threshold by at most 1.0 V times (1/8 + 3.4 cycles/t). The worst case is 152 mV, for a crossing just after the strobe at 128 cycles (about 48 nA on the smallest capacitors), against 142 mV for the 1 MHz strobes and 450 mV of headroom. At 81 nA on the smallest capacitors OUT crosses at 9.45 us and is tripped at 10 us, 104 mV over. A trip on the last strobe asserts gain_low at cycle 3171, ahead of clamp_s at 3180 and the flag latch at 3181, and the units are joined 378 ns after the deciding strobe at every corner
-     - frame bench: the late frame trips on the last strobe at every corner, every frame's flag is required, OUT's peak after each trip is printed; the sequencer's self-checking bench, not built yet, must model the new strobe slots
+     - frame bench: the late frame trips on the last strobe at every corner, every frame's flag is required, OUT's peak after each trip is printed; the sequencer's self-checking bench models every strobe slot in both speed modes and trips the sequencer from each of them (logic_bench)
+   * - 26
+     - Force inputs were not registered at frame start
+     - force_low raised at cycle 790 of a fast frame set the gain during track_s, after the flag had been latched 0, and releasing force_high mid-frame let a decision held in the comparator's latch from earlier forced frames switch the gain at once
+     - medium
+     - force_high and force_low are registered at the first edge of each frame, as speed is, and hold for the whole frame. gain_low is loaded there with force_low unless force_high is also high, so force_high wins, and only an accepted trip in a frame without force_high sets it later. The first read after reset now starts at cycle 0, and rst_n is released through two flops
+     - sequencer self-checking bench (logic_bench): frames with each force raised and released mid-frame and both forces high. Reading the forces mid-frame as before gives 47,498 failures, force_low winning 31,648, the read from cycle 1 gives 31 and a release without the synchroniser 180,565 (each repair undone in a copy)
+   * - 27
+     - The flow's default reader rejected the RTL
+     - yosys read_verilog stopped at the return in the in_window function
+     - medium
+     - The function assigns to its own name, so read_verilog -sv and synth complete (416 cells), and the flow reads the RTL with slang, which reads the whole language. Both readers gave equivalent designs in a yosys equivalence run made once outside CI
+     - flow bench (flow_violations, flow_setup, flow_hold)
+   * - 28
+     - The noise curve's stability was unchecked at small photodiodes
+     - At 0 pF the feedback factor rises from 0.106 to about 0.52 and the high-gain crossover from about 7 MHz to about 34 MHz, past the boosters' window
+     - medium
+     - The model's noise curve starts at 1 pF, and the loop bench's high-gain runs are made at 1 pF as well as at 6.4 pF, so pm_high is the worse of the two. A scan of pm_high outside CI, at every corner and both temperatures, gave 57.1 degrees at 0 pF and at least 68 at 0.5 pF, and 1 pF keeps a margin on the row. The model bench prints the model's noise beside the transistor .noise estimate at 1 pF, 6.4 pF and 12 pF
+     - loop bench (pm_high at 1 pF), model bench

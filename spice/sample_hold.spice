@@ -1,14 +1,14 @@
 .subckt sample_hold vdd vss out vref vclamp clamp_r clampb_r track_r trackb_r hold_r holdb_r clamp_s clampb_s track_s trackb_s hold_s holdb_s read readb ibp col_r col_s
 
 * series resistor
-xrs out shared vss rppd w=1u l=37.8u b=9                                ; 100 kOhm, R_s C_h near 0.8 MHz
+xrs out shared vss rppd w=1u l=30.2u b=9                                ; 80 kOhm, R_s C_h near 0.8 MHz as with 100 kOhm and 2 pF
 
 * reset-level sample
 xtrn_r shared track_r bottom_r vss sg13_hv_nmos w=4u l=0.45u ng=1     ; a few kOhm at 0.8 V to 2.25 V, small beside R_s
 xtrp_r shared trackb_r bottom_r vdd sg13_hv_pmos w=4u l=0.45u ng=1    ; pairs with the nmos across the out range
 xhdn_r vref hold_r bottom_r vss sg13_hv_nmos w=1u l=0.45u ng=1        ; only swings the bottom plate, minimum size
 xhdp_r vref holdb_r bottom_r vdd sg13_hv_pmos w=1u l=0.45u ng=1       ; matches the nmos
-xch_r top_r bottom_r cap_cmim w=36.5u l=36.5u                          ; 2 pF, set by kT/C
+xch_r top_r bottom_r cap_cmim w=40.8u l=40.8u                          ; 2.5 pF, kT/C for the 1200 e- stretch at ss 3.0 V 70 C
 xcl_r vclamp clampb_r top_r vclamp sg13_hv_pmos w=4u l=0.45u ng=1     ; keeps R_s C_h dominant, injection about 1 mV
 
 * signal sample
@@ -16,7 +16,7 @@ xtrn_s shared track_s bottom_s vss sg13_hv_nmos w=4u l=0.45u ng=1     ; as the r
 xtrp_s shared trackb_s bottom_s vdd sg13_hv_pmos w=4u l=0.45u ng=1    ; as the reset side
 xhdn_s vref hold_s bottom_s vss sg13_hv_nmos w=1u l=0.45u ng=1        ; as the reset side
 xhdp_s vref holdb_s bottom_s vdd sg13_hv_pmos w=1u l=0.45u ng=1       ; as the reset side
-xch_s top_s bottom_s cap_cmim w=36.5u l=36.5u                          ; as the reset side
+xch_s top_s bottom_s cap_cmim w=40.8u l=40.8u                          ; as the reset side
 xcl_s vclamp clampb_s top_s vclamp sg13_hv_pmos w=4u l=0.45u ng=1     ; same as the reset clamp so the injection cancels
 
 * the clamp n-wells sit on vclamp, not vdd. With the gate at vdd and the hold node near 0 V,

@@ -14,11 +14,12 @@ CONFIGS = {
     "low": ("0.8", "1.5", "2.1"),
     "reset": ("0.8",),
     "reset_low": ("0.8",),
+    "high_small": ("0.8", "1.5", "2.1"),
 }
 PROBES = ("out", "gate_n", "gate_p")
 BOOSTED = ("high", "low")
 GAIN_LEVELS = ("0.8", "1.5", "2.25")
-ROWS = {"high": "high", "low": "low", "reset": "reset", "reset_low": "reset"}
+ROWS = {"high": "high", "low": "low", "reset": "reset", "reset_low": "reset", "high_small": "high"}
 PREAMP_LOOPS = ("differential", "common")
 
 # driver-side nets of the bench's probed ota_core, each with the net it is in spice/ota_core.spice
