@@ -175,6 +175,9 @@ Noise bench tracked both hold capacitors
 Stretch noise
    Two changes to the sample-and-hold were run against the 1200 e- stretch, in single-corner runs at the slow corner. R_s at 150 kOhm with 2 pF holds narrowed the OTA's noise band to 1128 e-, but C_S then settled for only about 5 time constants in its 15-cycle track at the slow corner, the frame bench's charge error rose from 0.15 % to 0.46 %, and the model's hold transfer left a 361 uV residual and an INL of 0.088 %. That change was dropped. Holds of 2.5 pF with R_s at 80 kOhm keep R_s C_h and the settling as before and lower the hold kT/C term, giving 1181 e- at 70 C, with the model's INL unchanged (0.017 %) and the frame bench's charge error at 0.23 % at slow. The larger holds draw more charge from OUT when a track starts, so the settling error of OUT at the signal sample grew from 2.6 mV (CI run of ccd7373) to 3.0 mV, and the high-gain slope absorbs most of it.
 
+CPU time of CI under oversubscription
+   The clean-clone run of commit 6ba9a3e, with the model, agreement, logic and flow benches in, took 11,317 core-seconds against the 10,000 budget. signoff ran 8 benches at once and the frame and agreement benches ran their frames side by side, up to a load average of 37 on 8 cores, and a bench's CPU time rose by about half (the agreement bench took 847 core-seconds at typ alone and 1,239 beside other runs). .ci/run now has each bench run its simulations one after another, and the run of commit 13d3ef7 gave the same table in 8,087 core-seconds and 24 min 27 s.
+
 Model
 -----
 
