@@ -228,8 +228,8 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 1.8502
      - 0.5
      - 1.67
-     - 0.055
-     - 0.000
+     - 0.046
+     - 0.002
      - 2.64
      - 1.67
      - 1.25
@@ -238,8 +238,8 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 1.8501
      - 0.5
      - 3.19
-     - 0.71
-     - 0.000
+     - 0.58
+     - 0.008
      - 0.82
      - 0.78
      - 0.80
@@ -248,7 +248,7 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 1.8501
      - 0.5
      - 2.72
-     - 2.71
+     - 2.20
      - 0.004
      - 0.88
      - 0.82
@@ -258,8 +258,8 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 1.8501
      - 0.5
      - 2.09
-     - 0.049
-     - 0.002
+     - 0.040
+     - 0.001
      - 2.84
      - 1.62
      - 0.99
@@ -268,8 +268,8 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 1.8501
      - 0.0
      - 5.50
-     - 5.20
-     - 0.007
+     - 4.19
+     - 0.009
      - 0.91
      - 0.86
      - 0.84
@@ -278,8 +278,8 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 1.8502
      - 0.0
      - 4.05
-     - 0.41
-     - 0.000
+     - 0.33
+     - 0.002
      - 2.18
      - 1.31
      - 0.73
@@ -288,12 +288,14 @@ Margins are in degrees. The OTA's DC gain, from the same loop runs, is in dB:
      - 1.8501
      - 0.5
      - 2.17
-     - 0.066
-     - 0.002
+     - 0.051
+     - 0.000
      - 1.13
      - 0.93
      - 1.11
      - 100.0
+
+The droop and pedestal columns come from a second run of the hold bench at these crossings with the 2.5 pF hold capacitors and 80 kOhm R_s of commit 6ba9a3e (``signoff sim crossings/crossings.toml hold -j 4`` on 2026-12-21 at 10:51 UTC, 123 core-seconds). The other columns are from the run above, with 2 pF and 100 kOhm, and the sample-and-hold's mismatch runs below were not made again.
 
 The comparator's threshold is read on a 0.1 V/us ramp strobed every microsecond, so it resolves 0.1 V and lands 50 mV above VTH at every corner. Its offset is read on a 0.5 mV/us ramp and resolves 0.5 mV.
 
