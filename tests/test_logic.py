@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import subprocess
 
 import pytest
 
@@ -57,15 +58,16 @@ def test_missing_or_garbled_reset_output_fails(text):
         logic.reset_summary(text)
 
 
-# the reset test itself, on the product and on a copy whose gain flag has no reset value
+# the reset test itself, on the product and on a copy patched so that its gain flag has no reset value
 @pytest.mark.parametrize("broken, least", [(False, 0), (True, 1)])
 def test_reset_test_finds_an_unreset_register(tmp_path, broken, least):
-    source = (ROOT / "rtl" / "wardscan_seq.sv").read_text()
+    copy = tmp_path / "rtl" / "wardscan_seq.sv"
+    copy.parent.mkdir()
+    copy.write_text((ROOT / "rtl" / "wardscan_seq.sv").read_text())
     if broken:
-        assert source.count("gain_flag <= 1'b0;") == 1
-        source = source.replace("gain_flag <= 1'b0;", "")
-    copy = tmp_path / "wardscan_seq.sv"
-    copy.write_text(source)
+        patch = ROOT / "tests" / "cases" / "logic_gain_flag_no_reset.patch"
+        done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
     sources = [ROOT / "benches" / "logic_reset_tb.sv", ROOT / "rtl" / "wardscan_seq_cosim.sv", copy]
     checks, unknowns = logic.reset_summary(logic.simulate("logic_reset_tb", sources, tmp_path))
     assert checks > 0
