@@ -163,7 +163,7 @@ k is the high-gain charge per column volt, fitted per pixel on one lit high-gain
 Electrical characteristics
 --------------------------
 
-The figures below are from the clean-clone CI run of commit 13d3ef7 on 2026-12-21, which gave SIGNOFF PASS for both sign-off configurations and took 24 min 27 s of wall time and 8,087 core-seconds of CPU on 8 cores. Every row is taken at the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, passives wcs) and fast (ff, 3.6 V, 70 C, passives bcs) corners, at 0 C and 70 C where a row names both, with vddd at 1.2 V, 1.08 V and 1.32 V. Typical is the typical corner, at 27 C or, for a row taken at 0 C and 70 C, at the worse of the two, and worst is the worst over every corner, temperature and mismatch sample. The source says where a figure comes from. Extracted means that the OTA core's four drawn leaves are simulated from their extraction and every other block from its schematic with estimated wire loads, and schematic means that the bench holds no drawn block. Model figures come from the channel model with its parameters from block runs made at the same corner, on the extracted core.
+The figures below are from the clean-clone CI run of commit 13d3ef7 on 2026-12-21, which gave SIGNOFF PASS for both sign-off configurations and took 24 min 27 s of wall time and 8,087 core-seconds of CPU on 8 cores. A run of commit 5b817fd held to two cores gave the same figures in 80 min 52 s and 9,319 core-seconds. Every row is taken at the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, passives wcs) and fast (ff, 3.6 V, 70 C, passives bcs) corners, at 0 C and 70 C where a row names both, with vddd at 1.2 V, 1.08 V and 1.32 V. Typical is the typical corner, at 27 C or, for a row taken at 0 C and 70 C, at the worse of the two, and worst is the worst over every corner, temperature and mismatch sample. The source says where a figure comes from. Extracted means that the OTA core's four drawn leaves are simulated from their extraction and every other block from its schematic with estimated wire loads, and schematic means that the bench holds no drawn block. Model figures come from the channel model with its parameters from block runs made at the same corner, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +349,8 @@ The held difference against the charge in the window, in both speed modes. The s
 
 The deviation of the held difference from a least-squares line over each gain region, as a share of that region's span. The INL is set by the bow of the hold chain's followers.
 
+The model does not carry the hold capacitors' droop, OUT's dip when a track starts, or the columns' history from one frame to the next. The agreement row measures what these and every other difference leave on the held difference: at most 0.055 % of full scale, growing with the current to its largest at 81 nA.
+
 .. image:: noise_cpd.png
 
 Input-referred noise in high gain and standard mode against photodiode capacitance, from the model's terms, with the transistor .noise estimate at three capacitances. Both are estimates from .noise, since ngspice has no periodic noise analysis. The curve starts at 1 pF, where the loop bench also runs, because a smaller photodiode raises the loop's feedback factor and crossover (in a scan outside CI, pm_high fell to 57.1 degrees at 0 pF).
@@ -372,7 +374,7 @@ The sequencer (rtl/wardscan_seq.sv) is synthesisable SystemVerilog in sg13g2 sta
    * - cells and area after the flow
      - 468 cells without fillers (31 flip-flops), 5,309 um2 of cells on a 25,805 um2 die
 
-The bench asserts that az and cmp_sel never overlap, that each clamp closes at least a cycle before its track, that clamp_s and then track_s release at least a cycle before rst, gain_low or cmp_sel change, and that the read ends at least a cycle before clamp_r closes. It trips the sequencer from every strobe slot of both modes, on the last strobe and too late, changes speed and the forces mid-frame, raises both forces together, and resets it from every phase of the timing table.
+The bench asserts that az and cmp_sel never overlap, that each clamp closes at least a cycle before its track, that clamp_s and then track_s release at least a cycle before rst, gain_low or cmp_sel change, and that the read ends at least a cycle before clamp_r closes. It trips the sequencer from every strobe slot of both modes, on the last strobe and too late, changes speed and the forces mid-frame, raises both forces together, and resets it from every phase of the timing table. The non-overlap of each track switch and its hold switch is made by the switch drivers from transistor delays, below the RTL, so the RTL bench does not judge it. The flow's routing violations are the detailed router's own count. The sequencer's layout was not run through KLayout DRC or LVS, and the flow extracts its parasitics with one rule set for both corners. The constraints time cmp and rst_n as synchronous inputs, with their recovery and removal checks, which is pessimistic for the synchronised cmp.
 
 Drawn core
 ----------
