@@ -8,23 +8,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from wardscan import blocks, channel, model, spicerun
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CYCLE = 125e-9
+CYCLE = channel.CYCLE
 WINDOW = 752 * CYCLE
-GRID_TOLERANCE_NS = 5.0
 
 # fast-mode currents, four under the threshold at every cap corner (0.77 to 0.94 pC over 94 us) and four above
 CURRENTS = [0.5e-9, 2.5e-9, 5e-9, 7e-9, 12e-9, 25e-9, 50e-9, 81e-9]
-
-
-def check_sequence(found, name):
-    names = ["window_us", "clamp_lead_ns", "release_margin_ns", "control_edges", "grid_error_ns"]
-    window, lead, margin, edges, grid_error = spicerun.require(found, names, name)
-    if abs(window - WINDOW * 1e6) > 0.005:
-        raise spicerun.SimulationError(f"{name}: samples {window:.4f} us apart, not {WINDOW * 1e6:.0f} us")
-    if lead < 100 or margin < 100:
-        raise spicerun.SimulationError(f"{name}: clamp leads track by {lead:.0f} ns and reset follows by {margin:.0f} ns")
-    if grid_error > GRID_TOLERANCE_NS or edges < 1:
-        raise spicerun.SimulationError(f"{name}: {edges:.0f} control edges, one {grid_error:.1f} ns off the clock grid")
 
 
 def frame_name(current):
@@ -64,7 +52,7 @@ def main():
         name = frame_name(current)
         found = results[name]
         col_r, col_s, flag = spicerun.require(found, ["held_r", "held_s", "held_flag"], name)
-        check_sequence(found, name)
+        channel.check_sequence(found, name, WINDOW)
         expected = predicted.held(current, "fast")
         if round(flag) != expected.gain_flag:
             raise spicerun.SimulationError(f"{name}: gain flag {round(flag)} on transistors, {expected.gain_flag} in the model")

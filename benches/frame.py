@@ -7,10 +7,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from wardscan import channel, readout, spicerun
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CYCLE = 125e-9
+CYCLE = channel.CYCLE
 WINDOW = 3120 * CYCLE
 FULL_SCALE = 32.4e-12
-GRID_TOLERANCE_NS = 5.0
 
 # feedback capacitor times the 1.0 V threshold, from the kit's cap_cmim at each cap corner
 THRESHOLD_CHARGE = {"typ": 0.8535e-12, "wcs": 0.9384e-12, "bcs": 0.7685e-12}
@@ -40,15 +39,7 @@ def threshold_charge():
 
 
 def check_sequence(found, name, run_us):
-    # a co-simulation that lost a control edge after a rejected analog step would show here
-    names = ["window_us", "clamp_lead_ns", "release_margin_ns", "control_edges", "grid_error_ns"]
-    window, lead, margin, edges, grid_error = spicerun.require(found, names, name)
-    if abs(window - WINDOW * 1e6) > 0.005:
-        raise spicerun.SimulationError(f"{name}: samples {window:.4f} us apart, not {WINDOW * 1e6:.0f} us")
-    if lead < 100 or margin < 100:
-        raise spicerun.SimulationError(f"{name}: clamp leads track by {lead:.0f} ns and reset follows by {margin:.0f} ns")
-    if grid_error > GRID_TOLERANCE_NS:
-        raise spicerun.SimulationError(f"{name}: a control edge lies {grid_error:.1f} ns off the clock grid")
+    edges, grid_error = channel.check_sequence(found, name, WINDOW)
     print(f"{name}_time_reversals = {found['time_reversals']:.0f}")
     print(f"{name}_control_edges = {edges:.0f}")
     print(f"{name}_grid_error_ns = {grid_error:.3g}")

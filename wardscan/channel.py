@@ -1,8 +1,12 @@
 import pathlib
 import re
 
+from wardscan import spicerun
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEVELS = ("ota_core.spice", "integrator.spice", "wardscan.spice")
+CYCLE = 125e-9
+GRID_TOLERANCE_NS = 5.0
 
 
 def channel_deck(template, header, netlist, folder, parameters):
@@ -48,3 +52,17 @@ def other_settings(deck):
     # after a strobe or clock edge. Trtol 1 cleared the first, and a 23 ns or 37 ns step the others.
     lines, stop = transient_lines(deck)
     return [(lines, f"set xtrtol={trtol}\ntran 5n {stop:.0f}u 0 {step} uic") for trtol, step in SETTINGS[1:]]
+
+
+def check_sequence(found, name, window):
+    """Sample spacing, the order of clamp, sample and reset, and the control edges of one frame."""
+    # a co-simulation that lost a control edge after a rejected analog step would show here
+    names = ["window_us", "clamp_lead_ns", "release_margin_ns", "control_edges", "grid_error_ns"]
+    spacing, lead, margin, edges, grid_error = spicerun.require(found, names, name)
+    if abs(spacing - window * 1e6) > 0.005:
+        raise spicerun.SimulationError(f"{name}: samples {spacing:.4f} us apart, not {window * 1e6:.0f} us")
+    if lead < 100 or margin < 100:
+        raise spicerun.SimulationError(f"{name}: clamp leads track by {lead:.0f} ns and reset follows by {margin:.0f} ns")
+    if grid_error > GRID_TOLERANCE_NS or edges < 1:
+        raise spicerun.SimulationError(f"{name}: {edges:.0f} control edges, one {grid_error:.1f} ns off the clock grid")
+    return edges, grid_error
