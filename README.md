@@ -50,7 +50,7 @@ The OpenROAD flow (flow/, benches/flow.py) needs the OpenROAD flow scripts at FL
 
 ## Simulation time
 
-The clean-clone CI run of commit 13d3ef7 on 2026-12-21, with an empty HOME, took 24 min 27 s of wall time on 8 cores and 8,087 core-seconds of CPU (7,982 s user and 105 s sys from `time`), against a budget of 10,000 core-seconds (83 minutes on two cores). A clean-clone run of commit 5b817fd, which adds only the reset test's planted case as a patch file and the patch package, was held to two cores (`taskset -c 0,1`, so signoff ran two benches at once) and gave the same table in 80 min 52 s and 9,319 core-seconds (9,204 s user and 115 s sys), inside CI's 120 minutes. The tests took 95 s of wall time, the drawn core's configuration about a minute, and the channel's sign-off 998 s for its rows and 302 s for the four planted faults.
+The clean-clone CI run of commit 13d3ef7 on 2026-12-21, with an empty HOME, took 24 min 27 s of wall time on 8 cores and 8,087 core-seconds of CPU (7,982 s user and 105 s sys from `time`), against a budget of 10,000 core-seconds (83 minutes on two cores). A clean-clone run of commit 5b817fd, which adds only the reset test's planted case as a patch file and the patch package, was held to two cores (`taskset -c 0,1`, so signoff ran two benches at once) and gave the same table in 80 min 52 s and 9,319 core-seconds (9,204 s user and 115 s sys), inside CI's 120 minutes. A clean-clone run of the last code commit, 61a8eff, which only moves the frame and agreement benches' shared sequence check into one function, gave the same table on 8 cores in 32 min 7 s and 10,472 core-seconds (10,332 s user and 140 s sys), over the budget. The same work ran about a third slower in that run (the channel's rows took 1,354 s against 998 s, and the tests 118 s against 95 s), so the CPU time of a run varies by about that much with the host, and the margin under 10,000 core-seconds is not held. signoff/pending lists it. The tests took 95 s of wall time, the drawn core's configuration about a minute, and the channel's sign-off 998 s for its rows and 302 s for the four planted faults.
 
 signoff runs as many benches at once as there are cores, and .ci/run has each bench run its own simulations one after another (FRAME_WORKERS, AGREEMENT_WORKERS and MODEL_WORKERS at 1), so that no more runs than cores share the machine. The clean-clone run of commit 6ba9a3e, which ran each bench's simulations side by side, gave the same table but took 11,317 core-seconds in 32 min 17 s, with a load average of up to 37 on 8 cores. Run alone, a bench's wall time is its CPU time, and a strobing 408 us standard frame takes 0.31 to 0.43 seconds per simulated microsecond in the CI run of 13d3ef7.
 
@@ -66,4 +66,4 @@ A frame that stops with "timestep too small" is tried again at trtol 1 with a 12
 
 ## Open items
 
-None of the specification is open. signoff/pending, which CI prints, lists every row that is not met and every part that is not built, and holds no entry.
+Every row of the specification is met. signoff/pending, which CI prints, lists every row that is not met and every part that is not built, and holds one entry of the project's own: the CPU time of CI, which ranged from 8,087 to 10,472 core-seconds over three clean-clone runs of the same work against the 10,000 budget.
