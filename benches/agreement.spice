@@ -50,7 +50,7 @@ rflag flag 0 1meg
 .control
 * one thread a run, since the benches share the cores
 set num_threads=1
-save v(col_r) v(col_s) v(flag) v(xdut.read) v(xdut.out) v(xdut.track_in_r) v(xdut.track_in_s) v(xdut.clamp_s) v(xdut.rst) v(xdut.sj)
+save v(col_r) v(col_s) v(flag) v(xdut.read) v(xdut.track_in_r) v(xdut.track_in_s) v(xdut.clamp_s) v(xdut.rst) v(xdut.sj)
 save v(xdut.c_rst) v(xdut.c_az) v(xdut.c_sel) v(xdut.c_read) v(xdut.c_clamp_r) v(xdut.c_track_r) v(xdut.c_clamp_s) v(xdut.c_track_s)
 save v(xdut.c_strobe) v(xdut.c_gain)
 set xtrtol=3
