@@ -21,16 +21,25 @@ build/wardscan_seq: rtl/wardscan_seq.sv rtl/wardscan_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/wardscan_seq_cosim.sv rtl/wardscan_seq.sv
 
-# drawn leaves of the OTA core, into build/layout
-layout:
-	$(KLAYOUT) -r layout/ota_core.py
+# drawn blocks, a KLayout script each, and the leaves that each one writes into build/layout
+OTA_CORE := ota_amp ota_switches boost_n boost_p
+CAP_ARRAY :=
+COMPARATOR :=
+BIAS_GEN :=
+DRAWN := $(if $(OTA_CORE),ota_core) $(if $(CAP_ARRAY),cap_array) $(if $(COMPARATOR),comparator) $(if $(BIAS_GEN),bias_gen)
 
-# Magic's extraction with each device's fingers merged, which the benches simulate
-LEAVES := ota_amp ota_switches boost_n boost_p
+layout:
+	for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
+
+# Magic's extraction with each device's fingers merged, which the benches simulate. Each leaf is
+# extracted through the configuration of the block that draws it.
+LEAVES := $(addprefix ota_core:,$(OTA_CORE)) $(addprefix cap_array:,$(CAP_ARRAY)) \
+	$(addprefix comparator:,$(COMPARATOR)) $(addprefix bias_gen:,$(BIAS_GEN))
 
 extracted: layout
-	for cell in $(LEAVES); do \
-	    signoff extract -D merged= signoff/ota_core.toml $$cell && \
+	for leaf in $(LEAVES); do \
+	    config=$${leaf%%:*}; cell=$${leaf#*:}; \
+	    signoff extract -D merged= signoff/$$config.toml $$cell && \
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 

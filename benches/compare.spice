@@ -1,4 +1,5 @@
 comparator threshold, offset, kick-back and dark frames
+.include ../spice/comparator.spice
 
 * three copies on shared controls: a 0.1 V/us ramp, a 0.5 mV/us ramp across vth, and a dark input
 vsup_ramp sup_ramp 0 {vdd}

@@ -1,7 +1,10 @@
 integrator loop margins, gain and supply current
 
 .include ../spice/bias_gen.spice
+.include ../spice/comparator_preamp.spice
+.include ../spice/comparator_latch.spice
 .include ../spice/comparator.spice
+.include ../spice/cap_array.spice
 
 * controls, set by alter below
 vrst rst 0 0

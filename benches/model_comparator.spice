@@ -1,4 +1,5 @@
 model block run: comparator trip level, auto-zeroed on vth, then strobed on a slow ramp
+.include ../spice/comparator.spice
 
 .param period=250n
 vdd vdd 0 {vdd}

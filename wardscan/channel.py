@@ -4,7 +4,7 @@ import re
 from wardscan import spicerun
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LEVELS = ("ota_core.spice", "integrator.spice", "wardscan.spice")
+LEVELS = ("ota_core.spice", "integrator.spice", "comparator.spice", "wardscan.spice")
 CYCLE = 125e-9
 GRID_TOLERANCE_NS = 5.0
 
