@@ -23,9 +23,9 @@ build/wardscan_seq: rtl/wardscan_seq.sv rtl/wardscan_seq_cosim.sv
 
 # drawn blocks, a KLayout script each, and the leaves that each one writes into build/layout
 OTA_CORE := ota_amp ota_switches boost_n boost_p
-CAP_ARRAY :=
-COMPARATOR :=
-BIAS_GEN :=
+CAP_ARRAY := cap_array
+COMPARATOR := comparator_preamp comparator_latch
+BIAS_GEN := bias_gen
 DRAWN := $(if $(OTA_CORE),ota_core) $(if $(CAP_ARRAY),cap_array) $(if $(COMPARATOR),comparator) $(if $(BIAS_GEN),bias_gen)
 
 layout:
@@ -43,11 +43,14 @@ extracted: layout
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-# datasheet curves from the model bench of a sign-off run, and the core's layout
+# datasheet curves from the model bench of a sign-off run, and each drawn block's layout
 MODEL_RUN ?= build/signoff/wardscan/spec/model/typ
 
 plots: layout
-	$(KLAYOUT) -r layout/plot_core.py
+	$(KLAYOUT) -r layout/plot_layout.py
+	LAYOUT_BLOCK=cap_array LAYOUT_LEAVES="$(CAP_ARRAY)" $(KLAYOUT) -r layout/plot_layout.py
+	LAYOUT_BLOCK=comparator LAYOUT_LEAVES="$(COMPARATOR)" $(KLAYOUT) -r layout/plot_layout.py
+	LAYOUT_BLOCK=bias_gen LAYOUT_LEAVES="$(BIAS_GEN)" $(KLAYOUT) -r layout/plot_layout.py
 	$(PYTHON) doc/plots.py $(MODEL_RUN) doc
 
 bench: sequencer extracted

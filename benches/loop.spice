@@ -3,7 +3,6 @@ integrator loop margins, gain and supply current
 .include ../spice/bias_gen.spice
 .include ../spice/comparator_preamp.spice
 .include ../spice/comparator_latch.spice
-.include ../spice/comparator.spice
 .include ../spice/cap_array.spice
 
 * controls, set by alter below
@@ -60,39 +59,11 @@ ip_gate_p 0 gate_p dc 0 ac 0
 
 .nodeset v(xprobe.xint.xota.fold_o)=0.4 v(xprobe.xint.xota.top_o)=2.9
 
-* Comparator preamp in auto-zero, input capacitor on vth, latch in reset. It joins the circuit only for
-* its own runs at the end, because its operating point costs four times the integrator's in every run.
+* The comparator in auto-zero joins the circuit only for its own runs at the end, because its operating
+* point costs four times the integrator's in every run.
 .param preamp=0
 .if (preamp == 1)
-vsup sup 0 {vdd}
-vaz az 0 {vdd}
-vazb azb 0 0
-vsel sel 0 0
-vselb selb 0 {vdd}
-vstrobe strobe 0 0
-vstrobeb strobeb 0 {vdd}
-vvth vth_src 0 1.8
-rvth vth_src vth 10k
-cvth vth 0 1p
-vin in_src 0 0.8
-rin in_src in 1k
-
-* preamp and latch with the loop broken at each auto-zero switch, on the integrator's bias line
-xpre sup 0 ibp_cmp in vth az azb sel selb d1 d2 f1 f2 comparator_preamp
-xlatch sup 0 d1 d2 strobe q qb comparator_latch
-cq q 0 10f
-cqb qb 0 10f
-vp_pre1 d1 f1 dc 0 ac 0
-ip_pre1 0 f1 dc 0 ac 0
-vp_pre2 d2 f2 dc 0 ac 0
-ip_pre2 0 f2 dc 0 ac 0
-
-* whole cell, idle, which brings the preamp and latch definitions with it
-iref_cell ibp_cell 0 5u
-xcell sup 0 in vth az azb sel selb strobe strobeb ibp_cell q_cell qb_cell comparator
-cq_cell q_cell 0 10f
-cqb_cell qb_cell 0 10f
-.nodeset v(q)=0 v(qb)={vdd} v(q_cell)=0 v(qb_cell)={vdd}
+.include preamp_fixture.spice
 .endif
 
 .csparam supply = {vdd}
@@ -212,36 +183,10 @@ foreach mode 0 1
   destroy all
 end
 
-* preamp auto-zero loop, differential (probes in antiphase) then common mode
+* preamp auto-zero loop
 alterparam preamp=1
 reset
-foreach loop differential common
-  set phase = 180
-  strcmp common $loop common
-  if $common = 0
-    set phase = 0
-  end
-  alter vp_pre1 acmag = 1
-  alter vp_pre2 acmag = 1
-  alter vp_pre2 acphase = $phase
-  ac dec 10 100k 10g
-  let load = v(f1)
-  let probe = i(vp_pre1)
-  wrdata preamp.{$loop}.v.txt load probe
-  destroy all
-  alter vp_pre1 acmag = 0
-  alter vp_pre2 acmag = 0
-  alter ip_pre1 acmag = 1
-  alter ip_pre2 acmag = 1
-  alter ip_pre2 acphase = $phase
-  ac dec 10 100k 10g
-  let load = v(f1)
-  let probe = i(vp_pre1)
-  wrdata preamp.{$loop}.i.txt load probe
-  destroy all
-  alter ip_pre1 acmag = 0
-  alter ip_pre2 acmag = 0
-end
+.include preamp_runs.spice
 
 * input noise, standard mode, high gain, out at vref
 noise v(out) vref_src dec 10 1k 10meg

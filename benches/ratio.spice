@@ -2,6 +2,8 @@ low-to-high gain ratio from two forced-gain ramps
 
 .include ../spice/integrator.spice
 .include ../spice/ota_core.spice
+.include ../spice/level_shift.spice
+.include ../spice/switch_driver.spice
 
 .param low=0 iramp=10n
 vdd vdd 0 {vdd}

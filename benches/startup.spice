@@ -35,16 +35,19 @@ xdead6 dead_ibp_sh dead_ibp_sh sense_dead sense_dead sg13_hv_pmos w=4u l=2u
 * one thread a run, since the benches share the cores
 set num_threads=1
 save v(vdd) i(vsense) i(vsense_dead)
-tran 10n 200u
+tran 10n 200u 0 100n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let threshold = 0.99*supply
 meas tran t99_fast when v(vdd)=$&threshold rise=1
 meas tran final_fast avg i(vsense) from=180u to=200u
+* Each time is that of the first point back inside the band, so that a long step reads late and not early.
+let last = length(time) - 1
+let after = time[1,last]
 let outside = abs(i(vsense) - final_fast) gt 0.02*abs(final_fast)
-let late_fast = vecmax(time*outside) - t99_fast
+let late_fast = vecmax(after*outside[0,last-1]) - t99_fast
 meas tran final_dead avg i(vsense_dead) from=180u to=200u
 let outside_dead = abs(i(vsense_dead) - final_fast) gt 0.02*abs(final_fast)
-let late_dead = vecmax(time*outside_dead)
+let late_dead = vecmax(after*outside_dead[0,last-1])
 
 alterparam ramp=1m
 reset
@@ -56,8 +59,10 @@ let final_fast = tran1.final_fast
 let late_fast = tran1.late_fast
 let late_dead = tran1.late_dead
 let final_dead = tran1.final_dead
+let last = length(time) - 1
+let after = time[1,last]
 let outside = abs(i(vsense) - final_fast) gt 0.02*abs(final_fast)
-let late_slow = vecmax(time*outside) - t99_slow
+let late_slow = vecmax(after*outside[0,last-1]) - t99_slow
 
 * a dead generator or ramps that disagree read as the whole run
 let start_us = 1e6*late_fast

@@ -157,6 +157,7 @@ def switches():
 
     # control tracks to the right edge, drops clear of the units and out strips
     controls = [("xshort", "sh", 0.12), ("xshort_dummy", "shb", 0), ("xrst", "rst", -0.12), ("xrst_dummy", "rstb", 0)]
+    drops = {}
     for (name, net, shift), y in zip(controls, tracks[::-1]):
         device = devices[name]
         x = device.fingers[0] + shift
@@ -164,6 +165,15 @@ def switches():
         leaf.via(x, y, 1, 2)
         leaf.wire(2, [(x, y), (right, y)], 0.3)
         leaf.label(net, 2, right - 0.2, y)
+        drops[net] = x, y
+
+    # sh drops beside xshort's units strip, so a mirror image of that drop on shb, across the strip, makes
+    # units couple to both alike and their swings at the trip cancel
+    strip = short.strips[0]
+    mirror = 2 * strip - drops["sh"][0]
+    leaf.box("m1", mirror - 0.1, drops["sh"][1], mirror + 0.1, short.gate_y)
+    leaf.via(mirror, drops["sh"][1], 1, 2)
+    leaf.wire(2, [(mirror, drops["sh"][1]), (mirror, drops["shb"][1]), drops["shb"]], 0.3)
 
     leaf.via(hold.fingers[0], hold.gate_y, 1, 2)
     leaf.wire(2, [(hold.fingers[0], hold.gate_y), (right, hold.gate_y)], 0.3)

@@ -35,8 +35,4 @@ xc28 island units cap_cmim w=23.8u l=23.8u                 ; as xc0
 xc29 island units cap_cmim w=23.8u l=23.8u                 ; as xc0
 xc30 island units cap_cmim w=23.8u l=23.8u                 ; as xc0
 xc31 island units cap_cmim w=23.8u l=23.8u                 ; as xc0
-
-* wire loads, estimated
-xw_island island vss cparasitic c=60f                  ; island bus across the 32-unit array, shielded
-xw_units units vss cparasitic c=120f                   ; bottom plates' bus and its share of plate-to-substrate
 .ends

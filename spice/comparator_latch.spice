@@ -1,7 +1,7 @@
 .subckt comparator_latch vdd vss d1 d2 strobe q qb
 
 * strongarm
-xlt tl strobe vss vss sg13_hv_nmos w=2u l=0.45u ng=1      ; tail, evaluates while strobe is high
+xlt tl strobe vss vss sg13_hv_nmos w=2u l=0.45u ng=2      ; tail, evaluates while strobe is high, two fingers about the axis
 xl1 p1 d1 tl vss sg13_hv_nmos w=2u l=0.5u ng=1            ; input pair on the preamp outputs
 xl2 p2 d2 tl vss sg13_hv_nmos w=2u l=0.5u ng=1             ; as xl1
 xl3 xa xb p1 vss sg13_hv_nmos w=1u l=0.45u ng=1           ; cross-coupled pair
@@ -28,8 +28,4 @@ xr5 r2 yb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1           ; nor2, qb = not (yb o
 xr6 qb q r2 vdd sg13_hv_pmos w=1u l=0.4u ng=1              ; as xr2
 xr7 qb yb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1         ; as xr3
 xr8 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1          ; as xr3
-
-* wire loads
-xw_xa xa vss cparasitic c=3f
-xw_xb xb vss cparasitic c=3f
 .ends

@@ -32,12 +32,4 @@ xmb2 d2 nbias vss vss sg13_hv_nmos w=0.4u l=4u ng=1        ; as xmb1
 * nmos only, because a pmos here leaks from the high output into the low input
 xsn1 f1 az inp vss sg13_hv_nmos w=1u l=0.45u ng=1         ; short l keeps the switch pole well above the loop crossover
 xsn2 f2 az inn vss sg13_hv_nmos w=1u l=0.45u ng=1          ; as xsn1
-
-* wire loads
-xw_inp inp vss cparasitic c=5f                             ; estimated, removed once drawn
-xw_inn inn vss cparasitic c=5f
-xw_d1 d1 vss cparasitic c=5f
-xw_d2 d2 vss cparasitic c=5f
-xw_a a vss cparasitic c=10f                                ; bottom plate and the input switches
-xw_vth vth vss cparasitic c=10f
 .ends

@@ -10,6 +10,7 @@ from wardscan import loop
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "loop.spice"
+PREAMP_RUNS = ROOT / "benches" / "preamp_runs.spice"
 CASE = ROOT / "tests" / "cases" / "loop_two_pole.spice"
 
 
@@ -25,6 +26,7 @@ def known_answers(tmp_path_factory):
     folder = tmp_path_factory.mktemp("loop_known_answers")
     bench = BENCH.read_text()
     (folder / "run.sp").write_text(CASE.read_text() + "\n" + bench[bench.index(".csparam"):])
+    shutil.copy(PREAMP_RUNS, folder)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -144,3 +146,34 @@ def test_bench_probes_the_level_as_it_stands():
     changed = level.replace("xw_fold_o fold_o vss cparasitic c=5f", "xw_fold_o fold_o vss cparasitic c=6f")
     assert changed != level
     assert loop.probed_copy_differences(bench, changed) != []
+
+
+def test_preamp_alone_reads_the_same_margin(known_answers):
+    folder, found, _ = known_answers
+    assert loop.preamp_figures(folder) == ({"pm_preamp_deg": found["pm_preamp_deg"]}, [])
+
+
+def test_a_missing_or_garbled_preamp_run_withholds_its_figure(known_answers, tmp_path):
+    folder, _, _ = known_answers
+    for path in folder.glob("preamp.*.txt"):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "preamp.common.v.txt").write_text(" frequency load load probe probe\n1e3 1 0\n")
+    found, errors = loop.preamp_figures(tmp_path)
+    assert found == {} and len(errors) == 1 and "preamp.common" in errors[0]
+    (tmp_path / "preamp.differential.i.txt").unlink()
+    found, errors = loop.preamp_figures(tmp_path)
+    assert found == {} and "missing" in errors[0]
+
+
+def test_preamp_fixture_probes_the_comparator_as_it_stands():
+    fixture = (ROOT / "benches" / "preamp_fixture.spice").read_text()
+    level = (ROOT / "spice" / "comparator.spice").read_text()
+    _, copy, _, original, nets = loop.PREAMP_COPY
+    assert loop.probed_copy_differences(fixture, level, copy, original, nets) == []
+    changed = level.replace("xw_d2 d2 vss cparasitic c=3f", "xw_d2 d2 vss cparasitic c=4f")
+    assert changed != level
+    assert loop.probed_copy_differences(fixture, changed, copy, original, nets) != []
+    # a switch tied back to the other output is caught too
+    crossed = fixture.replace("d1 d2 f1 f2 comparator_preamp", "d1 d2 f2 f1 comparator_preamp")
+    assert crossed != fixture
+    assert loop.probed_copy_differences(crossed, level, copy, original, nets) != []

@@ -25,6 +25,12 @@ PREAMP_LOOPS = ("differential", "common")
 # driver-side nets of the bench's probed ota_core, each with the net it is in spice/ota_core.spice
 PROBED_NETS = {"drive_out": "out", "drive_gate_n": "gate_n", "drive_gate_p": "gate_p"}
 
+# Each probed copy as the deck's file and subcircuit, the level's file and subcircuit, and each net that the
+# probes split with the net it is in the level. The preamp fixture's comparator keeps each auto-zero switch
+# apart from the output that the level ties it to.
+OTA_COPY = ("loop.spice", "ota_core", "ota_core.spice", "ota_core", PROBED_NETS)
+PREAMP_COPY = ("preamp_fixture.spice", "comparator_probed", "comparator.spice", "comparator", {"f1": "d1", "f2": "d2"})
+
 
 class LoopError(ValueError):
     pass
@@ -143,22 +149,9 @@ def figures(folder):
         found[f"fc_{row}_mhz"] = crossover / 1e6
         found[f"worst_{row}"] = stem
 
-    # the preamp's common-mode loop may stay under unity gain, and is judged only where it crosses
-    preamp = []
-    for loop in PREAMP_LOOPS:
-        stem = f"preamp.{loop}"
-        try:
-            frequency, gain = tian(read_probe(folder / f"{stem}.v.txt"), read_probe(folder / f"{stem}.i.txt"))
-            if loop == "common" and np.all(np.abs(gain) < 1):
-                continue
-            preamp.append((stem, *margin(frequency, gain)))
-        except LoopError as error:
-            errors.append(f"{stem}: {error}")
-            preamp = None
-            break
-    if preamp:
-        found["pm_preamp_deg"] = worst(preamp)[0][2]
-
+    preamp, preamp_errors = preamp_figures(folder)
+    found |= preamp
+    errors += preamp_errors
     for mode, speed in MODES.items():
         for level in GAIN_LEVELS:
             name = f"ota_gain_db_{speed}_{level_name(level)}"
@@ -167,6 +160,23 @@ def figures(folder):
             except LoopError as error:
                 errors.append(f"{name}: {error}")
     return found, errors
+
+
+def preamp_figures(folder):
+    """The preamp's auto-zero margin, the worse of its differential and common-mode loops."""
+    # the common-mode loop may stay under unity gain, and is judged only where it crosses
+    folder = pathlib.Path(folder)
+    margins = []
+    for loop in PREAMP_LOOPS:
+        stem = f"preamp.{loop}"
+        try:
+            frequency, gain = tian(read_probe(folder / f"{stem}.v.txt"), read_probe(folder / f"{stem}.i.txt"))
+            if loop == "common" and np.all(np.abs(gain) < 1):
+                continue
+            margins.append((stem, *margin(frequency, gain)))
+        except LoopError as error:
+            return {}, [f"{stem}: {error}"]
+    return {"pm_preamp_deg": worst(margins)[0][2]}, []
 
 
 def instance_lines(text, subckt):
@@ -183,27 +193,35 @@ def instance_lines(text, subckt):
     return lines
 
 
-def probed_copy_differences(deck, level):
-    """Lines where the deck's probed ota_core differs from the level once its probe sources are shorted."""
-    copy = [line for line in instance_lines(deck, "ota_core") if line[0][0].lower() not in "vi"]
-    shorted = [" ".join(PROBED_NETS.get(word, word) for word in line) for line in copy]
-    original = [" ".join(line) for line in instance_lines(level, "ota_core")]
-    return sorted(set(shorted) ^ set(original))
+def probed_copy_differences(deck, level, copy="ota_core", original="ota_core", nets=PROBED_NETS):
+    """Lines where the deck's probed copy differs from the level once its probe sources are shorted."""
+    kept = [line for line in instance_lines(deck, copy) if line[0][0].lower() not in "vi"]
+    shorted = [" ".join(nets.get(word, word) for word in line) for line in kept]
+    level_lines = [" ".join(line) for line in instance_lines(level, original)]
+    return sorted(set(shorted) ^ set(level_lines))
 
 
-def main():
-    differences = probed_copy_differences((ROOT / "benches" / "loop.spice").read_text(),
-                                          (ROOT / "spice" / "ota_core.spice").read_text())
-    if differences:
-        print("loop: the probed ota_core in the bench differs from spice/ota_core.spice:")
-        for line in differences:
-            print(f"  {line}")
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["preamp"]):
+        print("usage: python3 -m wardscan.loop [preamp]")
         return 1
+    preamp_only = arguments == ["preamp"]
+
+    for deck, copy, level, original, nets in [PREAMP_COPY] if preamp_only else [PREAMP_COPY, OTA_COPY]:
+        differences = probed_copy_differences((ROOT / "benches" / deck).read_text(),
+                                              (ROOT / "spice" / level).read_text(), copy, original, nets)
+        if differences:
+            print(f"loop: the probed {original} in benches/{deck} differs from spice/{level}:")
+            for line in differences:
+                print(f"  {line}")
+            return 1
     try:
-        found, errors = figures(os.environ["SIGNOFF_DIR"])
+        folder = os.environ["SIGNOFF_DIR"]
     except KeyError:
         print("loop: SIGNOFF_DIR is not set")
         return 1
+    found, errors = preamp_figures(folder) if preamp_only else figures(folder)
     for error in errors:
         print(f"loop error: {error}")
     for name, value in found.items():

@@ -2,14 +2,14 @@ import os
 
 import pya
 
-leaves = ["ota_amp", "boost_n", "boost_p", "ota_switches"]
+block = os.environ.get("LAYOUT_BLOCK", "ota_core")
 folder = os.environ.get("LAYOUT_OUT", "build/layout")
-image = os.environ.get("LAYOUT_PNG", "doc/ota_core_layout.png")
-shown = os.environ.get("LAYOUT_LEAVES", " ".join(leaves)).split()
+image = os.environ.get("LAYOUT_PNG", f"doc/{block}_layout.png")
+shown = os.environ.get("LAYOUT_LEAVES", "ota_amp boost_n boost_p ota_switches").split()
 
 # the leaves side by side, 10 um apart
 layout = pya.Layout()
-core = layout.create_cell("ota_core")
+core = layout.create_cell(block)
 x = 0
 for name in shown:
     source = pya.Layout()
@@ -19,7 +19,7 @@ for name in shown:
     box = cell.bbox()
     core.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x - box.left, -box.bottom)))
     x += box.width() + 10000
-path = os.path.join(folder, "ota_core_plot.gds")
+path = os.path.join(folder, f"{block}_plot.gds")
 layout.write(path)
 
 # markers and text layers stay hidden
