@@ -111,6 +111,14 @@ module logic_tb;
         if (actual[STROBE] && (!actual[CMP_SEL] || actual[AZ]))
             fail("strobe", "outside cmp_sel");
 
+        // These two read the outputs alone, so that a slip typed into both the RTL and the model's timing
+        // table is still caught: the flag read out must be the gain the signal sample was taken in, and the
+        // comparator input must move onto OUT while reset is closed.
+        if (!actual[TRACK_S] && previous[TRACK_S] && actual[GAIN_FLAG] !== actual[GAIN_LOW])
+            fail("gain_flag", "differs from gain_low as track_s opens");
+        if (actual[CMP_SEL] && !previous[CMP_SEL] && !actual[RST])
+            fail("cmp_sel", "rises after rst has opened");
+
         // an asynchronous reset may cut any phase short
         if (reset_recent || reset_earlier)
             return;

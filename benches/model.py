@@ -100,12 +100,20 @@ def main():
 
     # noise against photodiode capacitance; the model's figure and the noise bench's transistor figure
     # are both estimates from .noise
+    deviations = []
     for name, value in PHOTODIODES.items():
         terms = channel.noise_terms_e(value)
         for term, electrons in terms.items():
             print(f"noise_model_{term}_e_{name} = {electrons:.5g}")
-        print(f"noise_model_e_{name} = {channel.noise_e(value):.5g}")
-        print(f"noise_transistor_e_{name} = {noise.input_electrons(out / f'noise_{name}')['input']:.5g}")
+        modelled = channel.noise_e(value)
+        transistor = noise.input_electrons(out / f"noise_{name}")["input"]
+        if not transistor > 0:
+            raise spicerun.SimulationError(f"noise_{name}: the transistor estimate is {transistor!r}")
+        deviations.append(100 * (modelled / transistor - 1))
+        print(f"noise_model_e_{name} = {modelled:.5g}")
+        print(f"noise_transistor_e_{name} = {transistor:.5g}")
+        print(f"noise_deviation_pct_{name} = {deviations[-1]:.4g}")
+    print(f"noise_deviation_pct = {max(deviations, key=abs):.4g}")
 
 
 if __name__ == "__main__":

@@ -9,10 +9,9 @@ xbias vdd 0 fast vdd ibp_ota ibn_ota ibp_bst ibn_bst ibp_cmp ibp_sh bias_gen
 xload5 ibp_cmp ibp_cmp vdd vdd sg13_hv_pmos w=4u l=2u
 xload6 ibp_sh ibp_sh vdd vdd sg13_hv_pmos w=4u l=2u
 
-* island held at vref through the ammeter, out forced across its range
+* island held at vref by the ammeter alone, out forced across its range
 vref vref 0 0.8
-vhold vref island_held 0
-rhold island_held island 1
+vhold vref island 0
 vout out 0 0.8
 
 * integrating, reset open; gain state set by alterparam
@@ -33,16 +32,15 @@ set wr_vecnames
 set appendwrite
 save i(vhold) out
 
-* An operating point at each level, since a sweep can carry a loosely converged point along. High gain
-* stops at 1.85 V, and the model keeps that value up to the 1.95 V that a trip's overshoot can reach,
-* because at 27 C this fixture jumps to about 28 pA from 2.0 V up, which it does not at 70 C.
+* Each level is a fresh operating point of its own, and the island's current is the ammeter's, which
+* the solver judges against abstol. Through a series resistor it was read from the island's voltage,
+* judged against reltol, and at 27 C some levels were accepted with 28 pA that no device carries.
 foreach state 0 1
-  alterparam low=$state
-  reset
-  let spacing = 0.15 + 0.05*$state
   let step = 0
   while step lt 8
-    let setting = 0.8 + spacing*step
+    alterparam low=$state
+    reset
+    let setting = 0.8 + 1.45*step/7
     alter vout dc = $&setting
     op
     let level = v(out)

@@ -72,3 +72,25 @@ def test_reset_test_finds_an_unreset_register(tmp_path, broken, least):
     checks, unknowns = logic.reset_summary(logic.simulate("logic_reset_tb", sources, tmp_path))
     assert checks > 0
     assert (unknowns >= least) if broken else unknowns == 0
+
+
+# the sequencer bench on copies with one slip typed into both the RTL and its reference model, which only
+# the checks that read the outputs alone can see
+@pytest.mark.parametrize("case, check", [
+    ("logic_flag_before_last_strobe", "gain_flag differs from gain_low as track_s opens"),
+    ("logic_cmp_sel_after_reset", "cmp_sel rises after rst has opened"),
+])
+def test_bench_finds_a_slip_shared_with_its_model(tmp_path, case, check):
+    for source in ("rtl/wardscan_seq.sv", "benches/logic_model.sv"):
+        copy = tmp_path / source
+        copy.parent.mkdir(exist_ok=True)
+        copy.write_text((ROOT / source).read_text())
+    patch = ROOT / "tests" / "cases" / f"{case}.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    sources = [ROOT / "benches" / "logic_tb.sv", tmp_path / "benches" / "logic_model.sv",
+               tmp_path / "rtl" / "wardscan_seq.sv"]
+    text = logic.simulate("logic_tb", sources, tmp_path)
+    assert logic.bench_summary(text)[-1] > 0
+    failures = [line for line in text.splitlines() if line.startswith("failure:")]
+    assert failures and all(line.endswith(check) for line in failures)

@@ -73,8 +73,8 @@ def test_strobe_grid_of_the_sequencer():
     assert len(model.TIMING["fast"].strobes()) == 35
     strobes = np.round(STANDARD.strobes() / model.CYCLE).astype(int)
     assert list(strobes[:3]) == [16, 24, 32] and list(strobes[-3:]) == [2816, 3072, 3104]
-    assert STANDARD.window == pytest.approx(390e-6)
-    assert model.TIMING["fast"].window == pytest.approx(94e-6)
+    assert STANDARD.window == pytest.approx(390e-6, rel=1e-9, abs=0)
+    assert model.TIMING["fast"].window == pytest.approx(94e-6, rel=1e-9, abs=0)
 
 
 def test_high_gain_charge_gives_its_known_output():
@@ -83,8 +83,8 @@ def test_high_gain_charge_gives_its_known_output():
     assert held.gain_flag == 0
     # the dark current adds to the window's charge, and the hold chain has a gain of one
     expected = (current + model.DARK_CURRENT) * STANDARD.window / FEEDBACK
-    assert held.difference == pytest.approx(expected, rel=1e-6)
-    assert held.col_r == pytest.approx(3.4 - 0.8 - (current + model.DARK_CURRENT) * 13 * model.CYCLE / FEEDBACK, rel=1e-6)
+    assert held.difference == pytest.approx(expected, rel=1e-6, abs=0)
+    assert held.col_r == pytest.approx(3.4 - 0.8 - (current + model.DARK_CURRENT) * 13 * model.CYCLE / FEEDBACK, rel=1e-6, abs=0)
 
 
 def test_low_gain_charge_gives_its_known_output():
@@ -94,7 +94,7 @@ def test_low_gain_charge_gives_its_known_output():
     total = current + model.DARK_CURRENT
     reset = total * STANDARD.reset_sample * model.CYCLE / FEEDBACK
     signal = total * STANDARD.signal_sample * model.CYCLE / (32 * FEEDBACK)
-    assert held.difference == pytest.approx(signal - reset, rel=1e-6)
+    assert held.difference == pytest.approx(signal - reset, rel=1e-6, abs=0)
 
 
 def test_switch_keeps_charge_whenever_it_joins():
@@ -103,14 +103,14 @@ def test_switch_keeps_charge_whenever_it_joins():
     for current in (20e-9, 60e-9):
         held = ideal.held(current, "standard")
         total = current + model.DARK_CURRENT
-        assert 3.4 - held.col_s - 0.8 == pytest.approx(total * STANDARD.signal_sample * model.CYCLE / 32e-12, rel=1e-6)
+        assert 3.4 - held.col_s - 0.8 == pytest.approx(total * STANDARD.signal_sample * model.CYCLE / 32e-12, rel=1e-6, abs=0)
 
 
 def test_join_charge_and_reset_charge_land_where_they_should():
     charge = 1e-15
     shifted = channel(join_charge=(charge, charge)).held(40e-9, "standard")
     plain = channel().held(40e-9, "standard")
-    assert plain.col_s - shifted.col_s == pytest.approx(charge / 32e-12, rel=1e-4)
+    assert plain.col_s - shifted.col_s == pytest.approx(charge / 32e-12, rel=1e-4, abs=0)
     assert shifted.col_r == pytest.approx(plain.col_r, abs=1e-12)
 
     # the reset switch's charge cancels in high gain and leaves 31 times itself in low gain
@@ -118,7 +118,7 @@ def test_join_charge_and_reset_charge_land_where_they_should():
     high = injected.held(1e-9, "standard").difference - channel().held(1e-9, "standard").difference
     low = injected.held(40e-9, "standard").difference - plain.difference
     assert high == pytest.approx(0, abs=1e-12)
-    assert low * 32e-12 == pytest.approx(-31 * charge, rel=1e-4)
+    assert low * 32e-12 == pytest.approx(-31 * charge, rel=1e-4, abs=0)
 
 
 def test_finite_gain_and_island_capacitance_slow_the_ramp():
@@ -128,7 +128,7 @@ def test_finite_gain_and_island_capacitance_slow_the_ramp():
     charge = 0.5e-12
     step = mode.out(charge, False, 0.0) - 0.8
     island = INPUT + model.BENCH_PHOTODIODE
-    assert step == pytest.approx(charge / (FEEDBACK + (FEEDBACK + island) / 100), rel=1e-6)
+    assert step == pytest.approx(charge / (FEEDBACK + (FEEDBACK + island) / 100), rel=1e-6, abs=0)
 
 
 def test_regions_follow_the_trip_level():
@@ -147,20 +147,49 @@ def test_noise_at_two_photodiodes():
     for cpd in (1e-12, 6.4e-12):
         total = FEEDBACK + INPUT + cpd
         ota = math.sqrt(2 * 1e-16 / 4e-6) * total / ELECTRON
-        assert ideal.noise_e(cpd) == pytest.approx(math.sqrt(ota ** 2 + shot), rel=0.03)
-    assert ideal.noise_e(6.4e-12) / ideal.noise_e(1e-12) == pytest.approx(7.65 / 2.25, rel=0.03)
+        assert ideal.noise_e(cpd) == pytest.approx(math.sqrt(ota ** 2 + shot), rel=0.03, abs=0)
+    assert ideal.noise_e(6.4e-12) / ideal.noise_e(1e-12) == pytest.approx(7.65 / 2.25, rel=0.03, abs=0)
 
 
 def test_noise_terms_of_the_hold_and_read():
     hold = (50e-6) ** 2
     read = (60e-6) ** 2
     terms = channel(lag=1e-6, track_noise=hold, read_noise=read).noise_terms_e(6.4e-12)
-    assert terms["hold"] == pytest.approx(math.sqrt(2 * hold) * FEEDBACK / ELECTRON, rel=1e-6)
-    assert terms["read"] == pytest.approx(60e-6 * FEEDBACK / ELECTRON, rel=1e-6)
+    assert terms["hold"] == pytest.approx(math.sqrt(2 * hold) * FEEDBACK / ELECTRON, rel=1e-6, abs=0)
+    assert terms["read"] == pytest.approx(60e-6 * FEEDBACK / ELECTRON, rel=1e-6, abs=0)
+
+
+def lagging_channel(**changes):
+    """A hold chain of gain 0.9 behind an R_s C_h of 200 ns."""
+    column = tuple(3.4 - 0.9 * np.linspace(0.8, 2.25, 7))
+    return channel(lag=200e-9, hold_column_r=column, hold_column_s=column, **changes)
+
+
+@pytest.mark.parametrize("current, speed, ratio", [(1e-9, "standard", 1), (40e-9, "standard", 32), (81e-9, "fast", 32)])
+def test_hold_gain_and_lag_shape_the_held_levels(current, speed, ratio):
+    # A sample on a settled ramp lags it by both lags. The reset sample's ramp starts as reset opens,
+    # so it has not yet built up the whole of the R_s C_h lag.
+    tau, loop = 200e-9, 1e-12
+    lagging = lagging_channel()
+    assert lagging.hold_gain() == pytest.approx(0.9, rel=1e-9, abs=0)
+    timing = model.TIMING[speed]
+    slope = (current + model.DARK_CURRENT) / FEEDBACK
+    reset, signal = timing.reset_sample * model.CYCLE, timing.signal_sample * model.CYCLE
+    held = lagging.held(current, speed)
+    assert held.gain_flag == int(ratio > 1)
+    reset_out = 0.8 + slope * (reset - loop - tau * (1 - math.exp(-reset / tau)))
+    signal_out = 0.8 + slope * (signal - loop - tau) / ratio
+    assert held.col_r == pytest.approx(3.4 - 0.9 * reset_out, abs=1e-7)
+    assert held.col_s == pytest.approx(3.4 - 0.9 * signal_out, abs=1e-7)
+
+
+def test_read_noise_is_referred_back_through_the_hold_gain():
+    terms = lagging_channel(read_noise=(60e-6) ** 2).noise_terms_e(6.4e-12)
+    assert terms["read"] == pytest.approx(60e-6 / 0.9 * FEEDBACK / ELECTRON, rel=1e-6, abs=0)
 
 
 def test_full_scale_spans_the_low_gain_swing():
-    assert channel().full_scale_v() == pytest.approx(32.4e-12 / 32e-12, rel=1e-9)
+    assert channel().full_scale_v() == pytest.approx(32.4e-12 / 32e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", [
@@ -202,10 +231,10 @@ def test_switch_run_gives_its_known_parameters():
         "out_low_join": 0.8 + 1 / 32 + 1e-4, "island_low_join": 0.8,
     }
     switch = blocks.switch_values(found, "switch", 6.4e-12)
-    assert switch["feedback"] == pytest.approx(1e-12)
+    assert switch["feedback"] == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert switch["ratio"] == pytest.approx(32)
-    assert switch["reset_charge"] == pytest.approx(1e-15, rel=1e-6)
-    assert switch["join_charge"] == pytest.approx(32e-12 * 1e-4, rel=1e-6)
+    assert switch["reset_charge"] == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert switch["join_charge"] == pytest.approx(32e-12 * 1e-4, rel=1e-6, abs=0)
     del found["out_low_join"]
     with pytest.raises(spicerun.SimulationError, match="out_low_join"):
         blocks.switch_values(found, "switch", 6.4e-12)
@@ -231,4 +260,4 @@ def test_noise_curve_starts_where_the_loop_bench_looks():
     deck = (ROOT / "benches" / "loop.spice").read_text()
     found = re.findall(r"(?m)^\.csparam small_photodiode = (\S+)$", deck)
     assert len(found) == 1
-    assert float(found[0].replace("p", "e-12")) == pytest.approx(model.SMALLEST_PHOTODIODE)
+    assert float(found[0].replace("p", "e-12")) == pytest.approx(model.SMALLEST_PHOTODIODE, rel=1e-9, abs=0)

@@ -13,14 +13,14 @@ def write_spectrum(path, frequency, density):
 def test_white_band_has_known_integral():
     frequency = np.logspace(0, 6, 400)
     density = np.full_like(frequency, 10e-9)
-    assert noise.band_variance(frequency, density) == pytest.approx(1e-16 * (1e6 - 1), rel=1e-9)
+    assert noise.band_variance(frequency, density) == pytest.approx(1e-16 * (1e6 - 1), rel=1e-9, abs=0)
 
 
 def test_cds_of_white_noise_is_twice_the_band():
     frequency = np.logspace(0, 7, 300)
     density = np.full_like(frequency, 10e-9)
     expected = 2 * 1e-16 * 1e7
-    assert noise.cds_variance(frequency, density, noise.WINDOW) == pytest.approx(expected, rel=0.01)
+    assert noise.cds_variance(frequency, density, noise.WINDOW) == pytest.approx(expected, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("cycles, weight", [(0.5, 4.0), (1.0, 0.0), (1.5, 4.0), (0.25, 2.0)])

@@ -41,18 +41,19 @@ def setting():
 def test_high_gain_charge(setting):
     injection, dark, baseline = setting
     frame = high_frame(0, 0.5e-12 + dark, injection)
-    assert readout.charge(frame, baseline, K) == pytest.approx(0.5e-12, rel=1e-9)
+    assert readout.charge(frame, baseline, K) == pytest.approx(0.5e-12, rel=1e-9, abs=0)
 
 
 def test_low_gain_charge_keeps_dark_charge_once(setting):
     injection, dark, baseline = setting
+    # the 1 fC drawn before the reset sample is no part of the window's charge
     frame = low_frame(1e-15, 20e-12 + dark, injection)
-    assert readout.charge(frame, baseline, K) == pytest.approx(20e-12 + 1e-15, rel=2e-4)
+    assert readout.charge(frame, baseline, K) == pytest.approx(20e-12, abs=1e-17)
 
 
 def test_injection_is_recovered(setting):
     injection, _, baseline = setting
-    assert readout.injection_charge(baseline, K) == pytest.approx(31 * injection, rel=0.05)
+    assert readout.injection_charge(baseline, K) == pytest.approx(31 * injection, rel=1e-3, abs=0)
 
 
 def test_swapped_columns_change_the_sign(setting):
@@ -65,7 +66,7 @@ def test_swapped_columns_change_the_sign(setting):
 def test_fit_gain_recovers_k(setting):
     injection, dark, baseline = setting
     frame = high_frame(0, 0.3e-12 + dark, injection)
-    assert readout.fit_gain(frame, baseline, 0.3e-12) == pytest.approx(K, rel=1e-9)
+    assert readout.fit_gain(frame, baseline, 0.3e-12) == pytest.approx(K, rel=1e-9, abs=0)
 
 
 def test_fit_gain_refuses_a_dark_frame(setting):

@@ -78,8 +78,24 @@ def leakage(folder, state):
     return level, 1e-15 * current
 
 
+def spectrum(frequency, values, what):
+    """A frequency column and its values, as numpy arrays of one length and finite throughout."""
+    try:
+        frequency, values = np.asarray(frequency, dtype=float), np.asarray(values)
+    except (TypeError, ValueError):
+        raise spicerun.SimulationError(f"{what}: a value that is not a number") from None
+    if frequency.ndim != 1 or frequency.shape != values.shape:
+        raise spicerun.SimulationError(f"{what}: frequencies and values differ in length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise spicerun.SimulationError(f"{what}: a value that is not finite")
+    return frequency, values
+
+
 def noise_fit(frequency, density):
-    """White and flicker parts of the input noise, fitted on a log scale from 10 Hz to 1 MHz."""
+    """White and flicker parts of the input noise in V^2/Hz, fitted on a log scale from 10 Hz to 1 MHz."""
+    frequency, density = spectrum(frequency, density, "the input noise spectrum")
+    if np.any(density <= 0):
+        raise spicerun.SimulationError("the input noise spectrum holds a density that is not positive")
     band = (frequency >= 10) & (frequency <= 1e6)
     if band.sum() < 10:
         raise spicerun.SimulationError("the input noise spectrum misses 10 Hz to 1 MHz")
@@ -95,14 +111,19 @@ def noise_fit(frequency, density):
 
 def noise_gain_low(frequency, gain):
     """The integrator's noise gain below its loop's corner, where it is (C + C_island) / C."""
+    frequency, gain = spectrum(frequency, gain, "the noise gain run")
     flat = np.abs(gain[(frequency >= 100) & (frequency <= 1e4)])
     if len(flat) == 0:
         raise spicerun.SimulationError("the noise gain run misses 100 Hz to 10 kHz")
-    return float(np.median(flat))
+    gain = float(np.median(flat))
+    if gain <= 1:
+        raise spicerun.SimulationError(f"a noise gain of {gain:.4g} leaves the island no capacitance")
+    return gain
 
 
 def loop_lag(frequency, gain):
     """The integrator's delay behind a slow ramp, from the noise gain's phase between 10 kHz and 100 kHz."""
+    frequency, gain = spectrum(frequency, gain, "the noise gain run")
     band = (frequency >= 1e4) & (frequency <= 1e5)
     if band.sum() < 3:
         raise spicerun.SimulationError("the noise gain run misses 10 kHz to 100 kHz")
