@@ -50,7 +50,7 @@ rflag flag 0 1meg
 .control
 * one thread a run, since the benches share the cores
 set num_threads=1
-save v(col_r) v(col_s) v(flag) v(xdut.read) v(xdut.out) v(xdut.track_in_r) v(xdut.track_in_s) v(xdut.clamp_s) v(xdut.rst) v(xdut.sj)
+save v(col_r) v(col_s) v(flag) v(xdut.read) v(xdut.out) v(xdut.track_in_r) v(xdut.track_in_s) v(xdut.clamp_r) v(xdut.clamp_s) v(xdut.rst) v(xdut.sj)
 save v(xdut.c_rst) v(xdut.c_az) v(xdut.c_sel) v(xdut.c_read) v(xdut.c_clamp_r) v(xdut.c_track_r) v(xdut.c_clamp_s) v(xdut.c_track_s)
 save v(xdut.c_strobe) v(xdut.c_gain) v(vth)
 * XSPICE cuts trtol to 1 once A devices are present, and 3 takes about a quarter less time.
@@ -69,6 +69,7 @@ meas tran opening when v(xdut.c_rst)=0.5 fall=1
 meas tran reset_sample when v(xdut.track_in_r)=1.65 fall=1 td=2u
 meas tran signal_sample when v(xdut.track_in_s)=1.65 fall=1 td=100u
 meas tran clamp_release when v(xdut.clamp_s)=1.65 fall=1 td=100u
+meas tran reset_release when v(xdut.clamp_r)=1.65 fall=1 td=2u
 meas tran next_reset when v(xdut.rst)=1.65 rise=1 td=100u
 let out_peak = vecmax(v(xdut.out)*(time gt opening))
 let window_us = 1e6*(signal_sample - reset_sample)
@@ -106,21 +107,24 @@ let trip_peak = vecmax(v(xdut.out)*(time gt opening)*(time lt (join_time + 200n)
 print held_r held_s held_flag out_peak window_us clamp_lead_ns release_margin_ns control_edges grid_error_ns
 print trip_cycle crossing_cycle latency_ns trip_peak points
 
-* settling error of out at each sample instant, against the line through out's means over two
-* quiet half windows: after the reset sample, and before the signal clamp kicks vref
-set reset_at = "$&reset_sample"
-set signal_at = "$&signal_sample"
+* settling error of out where each held level is fixed, at the clamp's release (the track opens a cycle
+* later, on a held level that no longer moves), against the line through out's means over two quiet half
+* windows: after the reset sample, and before the signal clamp kicks vref
+set reset_at = "$&reset_release"
+set signal_at = "$&clamp_release"
+set reset_track = "$&reset_sample"
+set signal_track = "$&signal_sample"
 linearize v(xdut.out)
 let lines = 0
 while lines lt 2
   if lines eq 0
     let settle_at = $reset_at
-    let from_time = settle_at + 1u
-    let to_time = settle_at + 5u
+    let from_time = $reset_track + 1u
+    let to_time = $reset_track + 5u
   else
     let settle_at = $signal_at
-    let from_time = settle_at - 2.75u
-    let to_time = settle_at - 2.25u
+    let from_time = $signal_track - 2.75u
+    let to_time = $signal_track - 2.25u
   end
   let first = floor((from_time - time[0])/5n + 0.5)
   let middle = floor((from_time + to_time - 2*time[0])/10n + 0.5)
@@ -132,11 +136,13 @@ while lines lt 2
   let error_uv = 1e6*(v(xdut.out)[$&sample] - (first_half + second_half)/2 - slope*(sample - middle)*5n)
   if lines eq 0
     let settle_reset_uv = error_uv
+    let slope_reset = slope
   else
     let settle_signal_uv = error_uv
+    let slope_signal = slope
   end
   let lines = lines + 1
 end
-print settle_reset_uv settle_signal_uv
+print settle_reset_uv settle_signal_uv slope_reset slope_signal
 .endc
 .end

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 
@@ -7,6 +8,16 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEVELS = ("ota_core.spice", "integrator.spice", "comparator.spice", "wardscan.spice")
 CYCLE = 125e-9
 GRID_TOLERANCE_NS = 5.0
+
+# feedback capacitor times the 1.0 V threshold, from the kit's cap_cmim at each cap corner
+THRESHOLD_CHARGE = {"typ": 0.8535e-12, "wcs": 0.9384e-12, "bcs": 0.7685e-12}
+
+
+def threshold_charge():
+    cap = os.environ.get("SIGNOFF_CAP", "")
+    if cap not in THRESHOLD_CHARGE:
+        raise spicerun.SimulationError(f"no threshold charge for the cap corner {cap!r}")
+    return THRESHOLD_CHARGE[cap]
 
 
 def channel_deck(template, header, netlist, folder, parameters):

@@ -52,18 +52,34 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def injection_charge(baseline, k):
-    return RATIO * k * (baseline.col_r_dark_low - baseline.col_r_dark)
+def injection_charge(baseline, k, ratio=RATIO):
+    return ratio * k * (baseline.col_r_dark_low - baseline.col_r_dark)
 
 
-def charge(frame, baseline, k):
+def charge(frame, baseline, k, ratio=RATIO):
     if frame.gain_flag == 0:
         return k * (frame.difference - baseline.difference_dark)
 
     # the low-gain dark difference holds the dark charge once, as a lit low-gain frame does
-    window = RATIO * (frame.difference - baseline.difference_dark_low)
-    before_sample = UNITS * (baseline.col_r_dark - frame.col_r)
-    return k * (window + before_sample) + injection_charge(baseline, k)
+    window = ratio * (frame.difference - baseline.difference_dark_low)
+    before_sample = (ratio - 1) * (baseline.col_r_dark - frame.col_r)
+    return k * (window + before_sample) + injection_charge(baseline, k, ratio)
+
+
+def calibrate_ratio(high, forced_low, baseline):
+    """The pixel's low-to-high gain ratio from two frames of one current, the second forced into low gain."""
+    if high.gain_flag != 0:
+        raise ValueError("the ratio is calibrated against a high-gain frame")
+    if forced_low.gain_flag != 1:
+        raise ValueError("the calibration frame forced into low gain reads high gain")
+    high_step = high.difference - baseline.difference_dark
+    low_step = forced_low.difference - baseline.difference_dark_low
+    if abs(low_step) < 1e-6:
+        raise ValueError("the forced low-gain frame carries no signal above its dark frame")
+    ratio = high_step / low_step
+    if not UNITS / 2 < ratio < 2 * RATIO:
+        raise ValueError(f"a calibrated ratio of {ratio:.4g} is no gain switch of {RATIO} units")
+    return ratio
 
 
 def fit_gain(frame, baseline, known_charge):
