@@ -156,9 +156,32 @@ A frame is read as D = V(col_r) - V(col_s). The reset-level sample is taken in h
    * - high gain (gain_flag 0)
      - Q = k (D - D_dark)
    * - low gain (gain_flag 1)
-     - Q = k (32 (D - D_dark,low) + 31 (col_r,dark - col_r)) + Q_L
+     - Q = k (R (D - D_dark,low) + (R - 1) (col_r,dark - col_r)) + Q_L
 
-k is the high-gain charge per column volt, fitted per pixel on one lit high-gain frame of known charge. Q_L = 32 k (col_r,dark,low - col_r,dark) is the reset switch's injected charge, which cancels in high gain and is kept 31 times in low gain. The reset kT/C charge cancels in both rows. D_dark,low holds the window's dark and leakage charge at low gain, as a lit low-gain frame does, so that charge is removed once.
+k is the high-gain charge per column volt and R the low-to-high gain ratio, both the pixel's own. Q_L = R k (col_r,dark,low - col_r,dark) is the reset switch's injected charge, which cancels in high gain and is kept R - 1 times in low gain. The reset kT/C charge cancels in both rows. D_dark,low holds the window's dark and leakage charge at low gain, as a lit low-gain frame does, so that charge is removed once.
+
+A pixel is calibrated from four kinds of frame, each averaged over as many frames as the noise requires:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Gain
+     - Gives
+   * - dark
+     - high
+     - col_r,dark and D_dark
+   * - dark, forced low
+     - low from reset
+     - col_r,dark,low and D_dark,low
+   * - lit at a known charge Q_k under the threshold
+     - high
+     - k = Q_k / (D_k - D_dark)
+   * - lit at one current I_c under the threshold, once in each gain
+     - high, and low from reset
+     - R = (D_c,high - D_dark) / (D_c,low - D_dark,low)
+
+R is taken from the same current in both gains, so it needs no known charge, and it holds the ratio of the drawn array together with the OTA's finite gain in each configuration. A frame forced into low gain is not strobed, so it costs about a quarter of the simulation time of a strobing frame. The frame bench calibrates on 1.8 nA (0.70 pC), the largest of its high-gain currents. Taking the ratio as exactly 32 instead reads a low-gain frame 0.08 % to 0.14 % high, which is 0.7 fC to 1.3 fC on a frame that switches on the last strobe.
 
 Electrical characteristics
 --------------------------

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the channel was built and its core drawn, with its cause and the fix that went in.
+Each entry is a failure met while the channel was built and its blocks drawn, with its cause and the fix that went in.
 
 Co-simulation and transient set-up
 ----------------------------------
@@ -133,8 +133,8 @@ OUT dip when a track starts
 Missing start-up device not caught by the ramps
    With the start-up device removed, the startup bench still read a pass, because the supply ramps start the generator through the mirror gate's capacitance. The bench now also holds a second generator with its supply already on, released from the dead state, which stays dead without the start-up device and prints the run length.
 
-Drawn core
-----------
+Drawn blocks
+------------
 
 Wire loads in a drawn cell's schematic
    LVS refused the leaves while their schematics held cparasitic wire loads, which it counts as ideal elements that can't be drawn. Loads on wires between the leaves moved to the ota_core level, and the inner loads of each leaf were dropped once it was drawn, since its extraction carries them.
@@ -149,7 +149,28 @@ Island coupling of the drawn core
    The extraction of ota_switches gives these couplings to the island: rst 0.0365 fF, rstb 0.0490 fF, sh 0.0260 fF, shb 0.0255 fF, and none for sj, sjb and sh_mid. The pair that switches at the trip leaves 0.0005 fF (about 2 aC). rst and rstb leave 0.0125 fF (45 aC at 3.6 V), which lands in the reset charge Q_L and not in the charge across the gain switch. The island's largest couplings in ota_amp are to tail (12.6 fF), inp (6.4 fF) and fold_o (4.0 fF), none of them a control net. The integrator's estimated control-net couplings stay at 0.02 fF and 0.01 fF a pair for the wiring outside the core.
 
 Extracted fingers
-   Magic writes every gate finger as its own device, 90 in ota_amp and 53 in ota_switches, and the benches took 2 to 2.5 times as long as on the schematic (the switch bench 246 core-seconds against 100). The many parallel gates on the island also left the leak bench's sweep at a solution that met the tolerances only loosely, and from one point on it read 40 pA, against 0.06 pA on the schematic and at an operating point of the same circuit at that point. Fingers with the same gate, bulk, length and diffusion nets are now merged into one device by layout/merge_fingers.py, whose netlists the benches simulate. The switch bench then takes 94 core-seconds and reads the same 0.0113 %, and the leak bench reads 0.061 pA. The leak bench also sweeps each state up and down and prints nothing when the two differ by 0.02 pA or more. On the unmerged extraction they differed by 16 pA.
+   Magic writes every gate finger as its own device, 90 in ota_amp and 53 in ota_switches, and the benches took 2 to 2.5 times as long as on the schematic (the switch bench 246 core-seconds against 100). Fingers with the same gate, bulk, length, finger width, m and diffusion nets are now merged into one device by layout/merge_fingers.py, whose netlists the benches simulate. The switch bench then takes 94 core-seconds and reads the same 0.0113 %. The merge first keyed on the terminals and length alone, which would have averaged two devices of unequal fingers on the same nets into one; width and m are now in the key, with a test of such a pair.
+
+Units bus beside the sh drop
+   In ota_switches the drop of sh ran beside xshort's units strip and shb's did not, so the units bus, which is part of the summing node until S_short opens, coupled 0.184 fF to sh and 0.023 fF to shb. The shb drop is now the mirror image of sh's across the units strip, and the extraction gives 0.179 fF and 0.187 fF. The island's own couplings in ota_switches are then rst 0.0365 fF, rstb 0.0490 fF, sh 0.0260 fF, shb 0.0302 fF (0.0042 fF uncancelled, within the 0.01 fF a net), units 0.0685 fF and out 0.102 fF. The switch bench reads 0.0113 % at typ against 0.0132 % with the old switches on the same array.
+
+Island junction area counted again
+   The four island devices have separate diffusions, but Magic puts the area it merges across them on the reset dummy on top of each device's own areas, so the extraction gives the island 6.27 um2 and 59.1 um of junction against 1.67 um2 and 13.9 um drawn. The extraction is left as it is, so the leakage and the island's junction capacitance are overstated by about 4.6 um2, and layout/merge_fingers.py --junctions prints the area and perimeter of every node.
+
+Capacitor array
+   The 32 units sit on a 7 by 5 grid at a 27.8 um pitch with C0 in the centre and three dummies inside the grid at (-1, 1), (1, 1) and (0, -2) pitches from it. Those three positions sum to zero, so the centroid of the 32 units lies exactly on C0's, and a linear gradient of capacitance, in x, in y or both, leaves the ratio at exactly 32 whatever its origin (worked with exact fractions on the unit centres in database units by layout/cap_array.py). A quadratic gradient does not cancel, and 0.1 % at 100 um from C0 gives 32.0156 (+0.049 %, worked by hand from the same centres). The grid is ringed by shorted dummies 8 um deep rather than full units, so that every unit sees the same plate edges at 37,045 um2 rather than about 49,800 um2 with a ring of full units. The island is on the top plates, joined on TopMetal1, and its trunk leaves the array over a vss Metal5 strip. The bottom plates are joined on Metal5, and out runs on Metal1 under a vss Metal2 plate, so neither runs over the island's shield. The extraction gives these capacitances from the island besides C0 and the 31 units: 1.872 fF to out, 60.67 fF to units (1.957 fF a unit against 1.872 fF on C0, about +0.01 % on the ratio) and 76.30 fF to vss. Within the array out couples 27.10 fF to vss and none to units, and units 201.78 fF to vss.
+
+Out under a units plate
+   Out first ran on Metal3 under a 3 um vss strip on Metal4, beneath a unit, and the extraction gave 0.62 fF from out to units. In high gain that capacitance acts as feedback, and S_short leaves its charge on units at the trip, about 0.6 fC by hand. The extraction counts fringe out to about 9 um, so out now runs on Metal1 under a Metal2 vss plate 9 um each side, and no out to units coupling is extracted.
+
+Units bus load on the island
+   Units sits on the island through S_short in high gain. With a Metal4 bus under each row of units, units to vss extracted as 255 fF and the stretch noise read 1201.4 e- at slow 70 C, over the 1200 e- stretch. Joining the bottom plates with Metal5 bridges brought it to 202 fF and the noise to 1194.9 e-. The estimates on the schematic (120 fF on units and 60 fF on the island) were low, mostly for the plates' own area and edges to the substrate.
+
+Bias generator layout
+   The mirror devices are single-finger units in an NMOS row and a PMOS row, each row symmetric about its centre with a dummy at each end. xm2 (k = 4) is eight fingers of the unit's 2 um, and each 0.4-unit output has two fingers. The narrower xm2 fingers raised the unit by 2.1 %, so the rppd was lengthened from 42.6 um to 43.2 um, which gives 5.28 uA out of ibp_sh at typ and 4.25 uA at ss 3.0 V 0 C, as before within 0.4 % (schematic start-up runs).
+
+Start-up fault on the drawn generator
+   The channel simulates the generator's extraction, so a fault written as a patch of its schematic moved nothing but LVS. A patch of the layout script alone can't be built either, because make extracted stops when the layout fails LVS. The planted fault therefore drops xs3 from the layout script and the schematic together, and the extraction that the channel simulates has no start-up pull-down.
 
 Benches
 -------
@@ -178,6 +199,12 @@ Stretch noise
 CPU time of CI under oversubscription
    The clean-clone run of commit 6ba9a3e, with the model, agreement, logic and flow benches in, took 11,317 core-seconds against the 10,000 budget. signoff ran 8 benches at once and the frame and agreement benches ran their frames side by side, up to a load average of 37 on 8 cores, and a bench's CPU time rose by about half (the agreement bench took 847 core-seconds at typ alone and 1,239 beside other runs). .ci/run now has each bench run its simulations one after another, and the run of commit 13d3ef7 gave the same table in 8,087 core-seconds and 24 min 27 s.
 
+Settling read after the held level was fixed
+   The frame bench read OUT's settling error when each track opened, but with bottom-plate sampling the held level is fixed when the clamp releases the top plate, a cycle earlier, and at slow the figures read 1.4 mV to 3.0 mV on the track's own kick. They are now taken at each clamp's release. What remains at slow is a part common to every frame of a gain (460 uV at the reset sample and -1030 uV at the signal sample of the high-gain dark frame), which the dark frames remove, and a part that grows with the current. The bench prints the second as a lag of OUT's ramp against the frame's dark frame, and it reads 39 ns to 48 ns at the reset sample in every frame at typ, slow and fast and 41 ns to 190 ns at the high-gain signal samples (single-corner frame bench runs of this change). A fixed lag is linear in the charge, so the fitted gain takes it up.
+
+Late frame's error and the simulator's tolerance
+   With the pixel's ratio calibrated, the frame that switches on the last strobe still read 1.02 fC at slow with the array's estimated loads, and 0.39 fC at slow and 0.92 fC at fast with the drawn array, against a limit of 1 fC. The same six frames that the figure is read from (the two dark frames, the two high-gain frames, the late frame and the calibration frame) gave -0.23 fC at slow and 0.18 fC at fast at reltol 1e-4 instead of 1e-3, and each frame alone, run at the tighter tolerance among the others at 1e-3, moved the figure by up to 0.5 fC (frame bench runs at slow and fast on copies of this change). The error was the integration's, not the circuit's, so those six frames run at reltol 1e-4, which costs about two thirds more time for each of them. The other three frames stay at 1e-3, since only the function rows read them.
+
 Model
 -----
 
@@ -193,8 +220,8 @@ Small photodiode never applied in the loop deck
 OTA input sweep at tight tolerances
    A DC sweep of the OTA input at reltol 1e-6 and 1e-7 failed to converge. The gain against OUT level is taken from a 20 Hz .ac at 15 OUT levels instead, with one operating point for the offset.
 
-Leak fixture at 27 C
-   In high gain at 27 C, with OUT forced to 2.0 V or above, both sweeps and single operating points (reltol 1e-6 and 1e-8) landed on a solution with about 28 pA into the island, while at 70 C the curve is a smooth 29 fA to 30 fA. The model's high-gain leakage levels stop at 1.85 V. The cause was not found, and it resembles the 27 pA misread at ff 3.0 V 0 C kept as a row of its own.
+Island current misread by the solver
+   The 40 pA that the leak bench once read on the unmerged extraction was first put down to its fingers, but the same misreading came back on the merged extraction. At 27 C, operating points in high gain with OUT at 1.95 V and above read about 28 pA into the island, which no device carries. The island was held at VREF through the ammeter and a 1 Ohm resistor, so its current was read from the island's voltage, which the solver judges against reltol (about 0.8 uV at the island), and a state that left 28 pV on the resistor passed as converged. A fresh operating point, reltol 1e-8 and vntol 1e-12 all left the reading unchanged. With a 0 V ammeter on every island terminal the island draws under 0.05 pA up to 2.25 V at 27 C and 70 C in both gains (operating points at typ on the merged extraction). The island is now held by the ammeter alone, so its current is an unknown of its own and is judged against abstol. The leak bench and the model's leak deck take each level from a fresh operating point, and high gain runs to 2.25 V. The readings then sit on a floor of about 0.16 pA at typ and fast and 0.04 pA at slow, all at 70 C, against 0.06 pA from the sweep before. A planted 1 pA reads 1.02 pA in high gain and 0.97 pA in low gain (typ, schematic).
 
 Hold transfer residual
    The hold chain's fitted transfer first left 156 uV of residual. The references had 10 kOhm and 100 nF (a memory of 1 ms from one level to the next) and the levels were unordered. The channel's 1 kOhm and 10 pF references, rising levels and columns emptied to 0 V before each read, as in the frame bench, leave 11 uV at typ. An ac source on vclamp had also made the lag read 8 ns instead of 210 ns, so the ac drive is now on the OUT source alone. The hold and comparator decks first ran on an ideal 5 uA bias and put the columns 11.8 mV away from the frames' levels, so they now use bias_gen.

@@ -216,3 +216,85 @@ The first cut was read again by three readings (circuits, benches, and logic wit
      - medium
      - The model's noise curve starts at 1 pF, and the loop bench's high-gain runs are made at 1 pF as well as at 6.4 pF, so pm_high is the worse of the two. A scan of pm_high outside CI, at every corner and both temperatures, gave 57.1 degrees at 0 pF and at least 68 at 0.5 pF, and 1 pF keeps a margin on the row. The model bench prints the model's noise beside the transistor .noise estimate at 1 pF, 6.4 pF and 12 pF
      - loop bench (pm_high at 1 pF), model bench
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed channel was read again by two readings, one of the circuits with the drawn core and its extraction and one of the model, the sequencer, the flow and the tests, with short single-corner runs and single-line slips tried against the tests. Rows 29 to 38 are its findings and row 39 a change to the README that came with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 8 30 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The sequencer bench shared its timing table with the RTL
+     - The reference model typed the same windows, strobe slots and flag cycles. With the fast-mode flag latch moved from cycle 781 to 770 in both, the last strobe raised gain_low at 771, after the flag was latched, and the bench read 0 failures in 259,325 cycles. cmp_sel moved from 54 to 66, after reset opens, passed too
+     - medium
+     - Two checks that read only the sequencer's outputs: gain_flag equals gain_low when track_s opens, and cmp_sel rises while rst is still high
+     - tests/test_logic.py applies both slips as patches of the RTL and the model (tests/cases/logic_flag_before_last_strobe.patch and logic_cmp_sel_after_reset.patch), which read 2 and 109 failures; the unpatched bench reads 0 (logic_bench)
+   * - 30
+     - The model's parameter extraction had no known answers
+     - A noise density stored in V instead of V², the island capacitance taken as C G instead of C (G - 1), leakage scaled by 1e-12 instead of 1e-15 and the ratio typed in as 32 each passed every test, and the model's noise against the transistor .noise was printed but judged by nothing
+     - medium
+     - Known-answer tests of every extraction function on synthetic block-run files, each with a missing and a garbled input, and a row of the project's own that holds the model's noise within 10 % of the transistor .noise at 1 pF, 6.4 pF and 12 pF
+     - tests/test_blocks.py, in which each slip above was tried on a copy and fails; the model bench's model_noise row
+   * - 31
+     - Readout and model tests too loose to catch their own slips
+     - 20.001 pC was expected within 4 fC where 20.000 pC is right, the injection test's 5 % let 31 for 32 through, and every transfer test had a hold gain of 1 and 1 ps lags, so dropping the R_s C_h lag or multiplying where the read noise divides by the hold gain squared passed. pytest's approx also keeps an absolute tolerance of 1e-12 beside a relative one, which let any femtocoulomb value through
+     - low
+     - Exact expectations (20e-12 within 1e-17 C, the injection within 0.1 %) with no absolute tolerance, and a case with a hold gain of 0.9 and a 200 ns lag
+     - tests/test_readout.py, tests/test_model.py, tests/test_calibration.py and tests/test_noise.py, with both model slips tried on a copy
+   * - 32
+     - A DC leak sweep settled 28 pA off
+     - OUT swept in high gain at 27 C jumped to 28 pA into the island above 1.95 V, while a fresh operating point per level, or a 0 V ammeter on every island terminal, drew under 0.1 pA up to 2.25 V at 27 C and 70 C in both gains
+     - low
+     - The island is held by the ammeter alone, so its current is judged against abstol, each level is its own operating point, high gain runs to 2.25 V, and the design notes no longer blame the unmerged fingers
+     - leak bench and the model's leak deck, with the planted 1 pA cases (tests/test_known_answers.py)
+   * - 33
+     - Unequal coupling of the units bus in the drawn core
+     - units coupled 0.184 fF to sh and 0.023 fF to shb, up to about 0.3 fC, and the island devices' merged diffusion (5.02 um²) was counted again on the reset dummy
+     - low
+     - The shb drop mirrors sh's across the units strip (0.179 fF and 0.187 fF), units is listed among the island's couplings, and the junction area of every node is printed after extraction (layout/merge_fingers.py --junctions), which shows the island overstated by about 4.6 um²
+     - switch bench on the extraction, design notes
+   * - 34
+     - Finger merge keyed on terminals alone
+     - Fingers of unequal width on the same terminals would have been averaged into one device
+     - low
+     - Finger width and m are in the merge key
+     - tests/test_merge_fingers.py with tests/cases/fingers_unequal.spice
+   * - 35
+     - Settling taken after the sample was fixed
+     - The frame bench read OUT at the track's opening, 125 ns after the clamp's release fixed the held level, and at slow it read 1.4 to 3.0 mV on the track's own kick
+     - low
+     - The settling figures are taken at each clamp's release, and the part that a lit frame adds to its dark frame is printed as a lag of OUT's ramp, which is linear in the signal and taken up by the fitted gain
+     - frame bench
+   * - 36
+     - A fixed ratio in the readout broke continuity
+     - Low-gain frames read 0.137 % high at typ and 0.22 % to 0.24 % at slow, and the frame that switches on the last strobe read +1.3 fC at typ and +3.8 fC at slow
+     - medium
+     - The readout uses the pixel's own ratio, calibrated from a frame forced into low gain against a high-gain frame at the same current, and the late frame's error is a row of the project's own, at most 1 fC at every corner
+     - frame bench (late_frame_error), tests/test_calibration.py
+   * - 37
+     - No frame tripped on the last fast-mode strobe
+     - The frame bench runs standard mode alone, and the agreement bench's low-gain currents tripped early
+     - medium
+     - One of the agreement bench's eight fast currents crosses the threshold between the strobes at cycles 736 and 768 at each cap corner's threshold charge, its flag is required and its join must fall after the last strobe and before the signal sample
+     - agreement bench (late_trip_cycle)
+   * - 38
+     - A schematic fault on a drawn block moved nothing
+     - The channel simulates a drawn block's extraction, so a patch of its schematic failed only LVS
+     - medium
+     - The start-up fault patches the bias generator's layout script, and its schematic with it so that the extraction still builds, and is rebuilt with make extracted
+     - bias_no_startup in the channel's and the bias generator's configurations
+   * - 39
+     - The README did not say what the IP is before its results
+     - The block diagram stood only in the datasheet
+     - low
+     - The README opens with the IP, its block diagram and its table of results
+     - README
