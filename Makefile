@@ -2,7 +2,9 @@ CONFIG := signoff/wardscan.toml
 CORNER ?= typ
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules into the temporary folder and deletes them,
+# so two trees built at once (as signoff builds its faults) broke each other's builds in a shared /tmp.
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: frame test setup sequencer layout extracted plots signoff bench crossings clean
 
@@ -29,6 +31,7 @@ BIAS_GEN := bias_gen
 DRAWN := $(if $(OTA_CORE),ota_core) $(if $(CAP_ARRAY),cap_array) $(if $(COMPARATOR),comparator) $(if $(BIAS_GEN),bias_gen)
 
 layout:
+	mkdir -p build/tmp
 	for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
 # Magic's extraction with each device's fingers merged, which the benches simulate. Each leaf is
@@ -47,6 +50,7 @@ extracted: layout
 MODEL_RUN ?= build/signoff/wardscan/spec/model/typ
 
 plots: layout
+	mkdir -p build/tmp
 	$(KLAYOUT) -r layout/plot_layout.py
 	LAYOUT_BLOCK=cap_array LAYOUT_LEAVES="$(CAP_ARRAY)" $(KLAYOUT) -r layout/plot_layout.py
 	LAYOUT_BLOCK=comparator LAYOUT_LEAVES="$(COMPARATOR)" $(KLAYOUT) -r layout/plot_layout.py

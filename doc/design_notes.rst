@@ -205,6 +205,9 @@ Settling read after the held level was fixed
 Late frame's error and the simulator's tolerance
    With the pixel's ratio calibrated, the frame that switches on the last strobe still read 1.02 fC at slow with the array's estimated loads, and 0.39 fC at slow and 0.92 fC at fast with the drawn array, against a limit of 1 fC. The same six frames that the figure is read from (the two dark frames, the two high-gain frames, the late frame and the calibration frame) gave -0.23 fC at slow and 0.18 fC at fast at reltol 1e-4 instead of 1e-3, and each frame alone, run at the tighter tolerance among the others at 1e-3, moved the figure by up to 0.5 fC (frame bench runs at slow and fast on copies of this change). The error was the integration's, not the circuit's, so those six frames run at reltol 1e-4, which costs about two thirds more time for each of them. The other three frames stay at 1e-3, since only the function rows read them.
 
+Fault builds sharing the temporary folder
+   The first clean-clone run with two layout faults failed the island fault's build, because signoff builds its faults in copies of the tree at once and the kit's PCell library writes each preprocessed module to the temporary folder (via_stack_code_pre.py) and deletes it when loaded. One build deleted the file while the other was loading it. Every KLayout run of the Makefile now has its own temporary folder under build/.
+
 Model
 -----
 
