@@ -181,12 +181,12 @@ A pixel is calibrated from four kinds of frame, each averaged over as many frame
      - high, and low from reset
      - R = (D_c,high - D_dark) / (D_c,low - D_dark,low)
 
-R is taken from the same current in both gains, so it needs no known charge, and it holds the ratio of the drawn array together with the OTA's finite gain in each configuration. A frame forced into low gain is not strobed, so it costs about a quarter of the simulation time of a strobing frame. The frame bench calibrates on 1.8 nA (0.70 pC), the largest of its high-gain currents. Taking the ratio as exactly 32 instead reads a low-gain frame 0.08 % to 0.14 % high, which is 0.7 fC to 1.3 fC on a frame that switches on the last strobe.
+R is taken from the same current in both gains, so it needs no known charge, and it holds the ratio of the drawn array together with the OTA's finite gain in each configuration. A frame forced into low gain is not strobed, so it costs about a quarter of the simulation time of a strobing frame. The frame bench calibrates on 1.8 nA (0.70 pC), the largest of its high-gain currents, and found R from 31.939 (slow) to 31.977 (fast) in the CI run named under Electrical characteristics. Taking the ratio as exactly 32 instead reads a low-gain frame 0.07 % to 0.19 % high.
 
 Electrical characteristics
 --------------------------
 
-The figures below are from the clean-clone CI run of commit 13d3ef7 on 2026-12-21, which gave SIGNOFF PASS for both sign-off configurations and took 24 min 27 s of wall time and 8,087 core-seconds of CPU on 8 cores. A run of commit 5b817fd held to two cores gave the same figures in 80 min 52 s and 9,319 core-seconds. Every row is taken at the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, passives wcs) and fast (ff, 3.6 V, 70 C, passives bcs) corners, at 0 C and 70 C where a row names both, with vddd at 1.2 V, 1.08 V and 1.32 V. Typical is the typical corner, at 27 C or, for a row taken at 0 C and 70 C, at the worse of the two, and worst is the worst over every corner, temperature and mismatch sample. The source says where a figure comes from. Extracted means that the OTA core's four drawn leaves are simulated from their extraction and every other block from its schematic with estimated wire loads, and schematic means that the bench holds no drawn block. Model figures come from the channel model with its parameters from block runs made at the same corner, on the extracted core.
+The figures below are from the clean-clone CI run of commit 0d5f49f on 2026-12-21, which gave SIGNOFF PASS for the channel's configuration and for each drawn block's own, and took 24 min 37 s of wall time and 6,799 core-seconds of CPU on 8 cores. A run of the same commit held to two cores gave the same figures in 60 min 20 s and 6,759 core-seconds. Every row is taken at the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, passives wcs) and fast (ff, 3.6 V, 70 C, passives bcs) corners, at 0 C and 70 C where a row names both, with vddd at 1.2 V, 1.08 V and 1.32 V. Typical is the typical corner, at 27 C or, for a row taken at 0 C and 70 C, at the worse of the two, and worst is the worst over every corner, temperature and mismatch sample. The source says where a figure comes from. Extracted means that every drawn block the bench holds (the OTA core, the capacitor array, the comparator and the bias generator) is simulated from its extraction and every other block from its schematic with estimated wire loads. Model figures come from the channel model with its parameters from block runs made at the same corner on the extracted blocks. The late frame's error is a row of the project's own, and the model's noise against the transistor .noise another.
 
 .. list-table::
    :header-rows: 1
@@ -200,26 +200,32 @@ The figures below are from the clean-clone CI run of commit 13d3ef7 on 2026-12-2
      - Source
    * - Reconstructed charge error over both gain regions, share of 32.4 pC
      - at most 2 %
-     - 0.133 %
-     - 0.230 %
-     - slow
+     - 0.047 %
+     - 0.047 %
+     - typ
+     - extracted, whole channel with the sequencer
+   * - Charge error of the frame that switches on the last strobe, calibrated ratio
+     - at most 1 fC
+     - 0.39 fC
+     - 0.39 fC
+     - typ
      - extracted, whole channel with the sequencer
    * - Input-referred noise, high gain, standard mode, 6.4 pF
      - at most 2000 e- (stretch 1200 e-)
-     - 1151 e-
-     - 1181 e-
+     - 1167 e-
+     - 1195 e-
      - slow, 70 C
      - extracted, estimate from .noise
    * - OTA phase margin, high gain (6.4 pF and 1 pF photodiode)
      - at least 55 deg
-     - 74.3 deg
-     - 73.9 deg
-     - fast, 0 C
+     - 75.5 deg
+     - 75.2 deg
+     - fast, 70 C
      - extracted
    * - OTA phase margin, low gain
      - at least 55 deg
+     - 84.2 deg
      - 84.0 deg
-     - 83.8 deg
      - fast, 70 C
      - extracted
    * - OTA phase margin in reset
@@ -231,20 +237,20 @@ The figures below are from the clean-clone CI run of commit 13d3ef7 on 2026-12-2
    * - Gain-boost loop phase margin
      - at least 45 deg
      - 67.6 deg
-     - 65.9 deg
+     - 66.0 deg
      - fast, 0 C
      - extracted
    * - Comparator preamplifier phase margin in auto-zero
      - at least 55 deg
-     - 99.3 deg
-     - 97.6 deg
+     - 99.9 deg
+     - 98.2 deg
      - fast, 0 C
-     - schematic
+     - extracted
    * - Low-to-high gain ratio under mismatch, 10 samples a corner, untrimmed
      - 31.68 to 32.32
-     - 31.96 to 32.01
-     - 31.955
-     - fast, sample 8
+     - 31.961 to 31.996
+     - 31.959
+     - fast sample 4
      - extracted
    * - Charge error across the gain switch, share of the threshold charge
      - at most 0.1 %
@@ -254,48 +260,54 @@ The figures below are from the clean-clone CI run of commit 13d3ef7 on 2026-12-2
      - extracted
    * - Summing-node leakage beyond the photodiode dark current, 70 C
      - at most 1 pA
-     - 0.061 pA
-     - 0.061 pA
+     - 0.156 pA
+     - 0.156 pA
      - typ, 70 C
      - extracted
    * - Summing-node leakage at ff, 3.0 V, 0 C
      - at most 1 pA
-     -
-     - 0.066 pA
-     - fast, 3.0 V, 0 C
+     - 
+     - 0.156 pA
+     - fast, 0, 3.0 C
      - extracted
    * - INL, high gain, share of the region's span
      - at most 0.1 %
      - 0.0062 %
-     - 0.0171 %
+     - 0.0170 %
      - slow
      - model
    * - INL, low gain, share of the region's span
      - at most 0.1 %
-     - 0.0062 %
+     - 0.0061 %
      - 0.0174 %
      - slow
      - model
    * - Model against transistors, held difference at eight fast-mode currents, share of full scale
      - at most 0.5 %
-     - 0.050 %
-     - 0.055 %
+     - 0.053 %
+     - 0.057 %
      - slow
      - model and extracted
+   * - Model against transistor noise at 1, 6.4 and 12 pF, largest deviation
+     - within 10 %
+     - 3.7 %
+     - 4.0 %
+     - fast
+     - model and extracted, .noise
    * - Fast-mode supply power
      - at most 3 mW
-     - 1.30 mW
-     - 1.30 mW
+     - 1.31 mW
+     - 1.31 mW
      - typ
      - extracted, sequencer not counted
    * - Bias generator start-up after the supply ramp
      - at most 50 us
-     - 0.14 us
      - 0.16 us
+     - 0.17 us
      - slow, 70 C
-     - schematic
+     - extracted
 
-The model bench's parameters at the typical corner, from the same run:
+The model bench's parameters at each corner, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -305,33 +317,33 @@ The model bench's parameters at the typical corner, from the same run:
      - Slow
      - Fast
    * - feedback capacitor C
-     - 854.1 fF
-     - 939.0 fF
-     - 769.3 fF
+     - 856.0 fF
+     - 940.9 fF
+     - 771.2 fF
    * - capacitor ratio (31 units and C over C)
-     - 31.975
-     - 31.977
-     - 31.972
+     - 31.978
+     - 31.980
+     - 31.976
    * - reset injection kept in low gain (Q_L), standard mode
-     - 11.0 fC
-     - 13.3 fC
-     - 11.0 fC
+     - 10.8 fC
+     - 13.2 fC
+     - 10.8 fC
    * - island capacitance besides the photodiode
-     - 249 fF
-     - 268 fF
-     - 230 fF
+     - 347 fF
+     - 349 fF
+     - 346 fF
    * - least OTA DC gain over OUT levels and modes
-     - 98.1 dB
-     - 96.0 dB
-     - 100.7 dB
+     - 98.4 dB
+     - 96.3 dB
+     - 100.1 dB
    * - comparator trip level (vth 1.8 V)
-     - 1.7996 V
-     - 1.7996 V
-     - 1.7996 V
+     - 1.8001 V
+     - 1.7999 V
+     - 1.7999 V
    * - lowest current that switches gain, standard and fast
-     - 2.20 nA, 9.28 nA
-     - 2.42 nA, 10.21 nA
-     - 1.98 nA, 8.36 nA
+     - 2.21 nA, 9.31 nA
+     - 2.43 nA, 10.24 nA
+     - 1.99 nA, 8.39 nA
    * - R_s C_h lag
      - 209 ns
      - 252 ns
@@ -341,23 +353,23 @@ The model bench's parameters at the typical corner, from the same run:
      - 0.9918
      - 0.9909
    * - full scale of the held difference (32.4 pC in low gain)
-     - 1.176 V
-     - 1.070 V
-     - 1.305 V
+     - 1.174 V
+     - 1.068 V
+     - 1.302 V
    * - noise at 1 pF, model and transistor .noise
-     - 521 e-, 526 e-
-     - 524 e-, 529 e-
-     - 529 e-, 536 e-
+     - 530 e-, 535 e-
+     - 532 e-, 536 e-
+     - 542 e-, 548 e-
    * - noise at 6.4 pF, model and transistor .noise
-     - 1089 e-, 1061 e-
-     - 1051 e-, 1026 e-
-     - 1162 e-, 1129 e-
+     - 1104 e-, 1076 e-
+     - 1066 e-, 1040 e-
+     - 1180 e-, 1147 e-
    * - noise at 12 pF, model and transistor .noise
-     - 1730 e-, 1667 e-
-     - 1657 e-, 1600 e-
-     - 1861 e-, 1788 e-
+     - 1748 e-, 1685 e-
+     - 1675 e-, 1618 e-
+     - 1880 e-, 1808 e-
 
-The noise figures of the model bench are taken at each corner's own temperature (27 C, 0 C and 70 C). At the typical corner the frame bench fitted k = 0.8618 pC/V and found Q_L = 13.3 fC from its own dark frames, and rebuilt its low-gain frames to 15.621 pC and 31.633 pC against 15.6 pC and 31.59 pC.
+The noise figures of the model bench are taken at each corner's own temperature (27 C, 0 C and 70 C). At the typical corner the frame bench fitted k = 0.8637 pC/V, calibrated R = 31.974 and found Q_L = 12.5 fC from its own frames, and rebuilt its low-gain frames to 15.606 pC and 31.605 pC against 15.6 pC and 31.59 pC. The frame that switched on the last strobe read 0.39 fC off at typ, 0.25 fC at slow and 0.18 fC at fast with the calibrated ratio, and 1.10 fC, 1.57 fC and 0.74 fC with the ratio taken as 32.
 
 Typical characteristics
 -----------------------
@@ -372,7 +384,7 @@ The held difference against the charge in the window, in both speed modes. The s
 
 The deviation of the held difference from a least-squares line over each gain region, as a share of that region's span. The INL is set by the bow of the hold chain's followers.
 
-The model does not carry the hold capacitors' droop, OUT's dip when a track starts, or the columns' history from one frame to the next. The agreement row measures what these and every other difference leave on the held difference: at most 0.055 % of full scale, growing with the current to its largest at 81 nA.
+The model does not carry the hold capacitors' droop, OUT's dip when a track starts, or the columns' history from one frame to the next. The agreement row measures what these and every other difference leave on the held difference: at most 0.057 % of full scale, growing with the current to its largest at 81 nA.
 
 .. image:: noise_cpd.png
 
@@ -397,12 +409,12 @@ The sequencer (rtl/wardscan_seq.sv) is synthesisable SystemVerilog in sg13g2 sta
    * - cells and area after the flow
      - 468 cells without fillers (31 flip-flops), 5,309 um2 of cells on a 25,805 um2 die
 
-The bench asserts that az and cmp_sel never overlap, that each clamp closes at least a cycle before its track, that clamp_s and then track_s release at least a cycle before rst, gain_low or cmp_sel change, and that the read ends at least a cycle before clamp_r closes. It trips the sequencer from every strobe slot of both modes, on the last strobe and too late, changes speed and the forces mid-frame, raises both forces together, and resets it from every phase of the timing table. The non-overlap of each track switch and its hold switch is made by the switch drivers from transistor delays, below the RTL, so the RTL bench does not judge it. The flow's routing violations are the detailed router's own count. The sequencer's layout was not run through KLayout DRC or LVS, and the flow extracts its parasitics with one rule set for both corners. The constraints time cmp and rst_n as synchronous inputs, with their recovery and removal checks, which is pessimistic for the synchronised cmp.
+The bench asserts that az and cmp_sel never overlap, that each clamp closes at least a cycle before its track, that clamp_s and then track_s release at least a cycle before rst, gain_low or cmp_sel change, and that the read ends at least a cycle before clamp_r closes. Two further checks read the outputs alone and no timing table, so that a slip typed into both the RTL and the reference model is still caught: gain_flag equals gain_low when track_s opens, and cmp_sel rises while rst is still high. It trips the sequencer from every strobe slot of both modes, on the last strobe and too late, changes speed and the forces mid-frame, raises both forces together, and resets it from every phase of the timing table. The non-overlap of each track switch and its hold switch is made by the switch drivers from transistor delays, below the RTL, so the RTL bench does not judge it. The flow's routing violations are the detailed router's own count. The sequencer's layout was not run through KLayout DRC or LVS, and the flow extracts its parasitics with one rule set for both corners. The constraints time cmp and rst_n as synchronous inputs, with their recovery and removal checks, which is pessimistic for the synchronised cmp.
 
-Drawn core
-----------
+Drawn blocks
+------------
 
-The OTA core is drawn as four leaf cells from the PDK's device PCells and simulated from its extraction (capacitance only) in every bench that holds it. In the run named above every leaf passed DRC with no error and LVS, and the core's own configuration judged the low-gain phase margin through the drawn gain switch at 83.8 degrees (fast, 70 C). The input pair is a common-centroid ABBA array with dummies, the island runs on metal1 under a grounded metal2 plate, and the gain-control nets run as complementary pairs away from it.
+The OTA core, the capacitor array, the comparator and the bias generator are drawn as leaf cells from the PDK's device PCells, each by its own KLayout script in layout/, and every bench that holds one simulates its extraction (capacitance only, each device's fingers merged). Each block is also signed off alone in a configuration of its own with one row: the low-gain phase margin for the OTA core, the gain ratio under mismatch for the array, the preamplifier's phase margin for the comparator and the start-up for the bias generator. In the CI run named above every leaf passed DRC with no error and LVS. The sample-and-hold, the level shifters, the switch drivers and the down-shifter are still schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -412,18 +424,40 @@ The OTA core is drawn as four leaf cells from the PDK's device PCells and simula
      - Content
    * - ota_amp
      - 2455
-     - input pair, folding sinks, cascodes, mirror, tail and bias references, the boosters' compensation capacitors
+     - input pair in a common-centroid ABBA array with dummies, folding sinks, cascodes, mirror, tail and bias references, the boosters' compensation capacitors
    * - ota_switches
      - 922
-     - reset switch and its dummy, S_short and its half-size dummy, S_join (a T-switch), the hold device
+     - reset switch and its dummy, S_short and its half-size dummy, S_join (a T-switch), the hold device; the gain-control nets in complementary pairs, the shb drop mirroring sh's across the units strip
    * - boost_n
      - 209
      - NMOS gain-boost amplifier
    * - boost_p
      - 124
      - PMOS gain-boost amplifier
+   * - cap_array
+     - 37,045
+     - C0 at the centre of a 7 by 5 grid of 32 units and 3 dummies, with the units' centroid on C0's, inside a ring of shorted dummies 8 um deep; the island on the top plates and TopMetal1
+   * - comparator_preamp
+     - 1678
+     - input pair in one row with dummies about its axis, the two 200 fF offset capacitors as mirror images, the auto-zero and input switches, loads and bleeds mirrored
+   * - comparator_latch
+     - 349
+     - StrongARM latch and set-reset latch mirrored about the tail, the cross-coupled nets changing tracks at the axis so that both sides see the same loads
+   * - bias_gen
+     - 3533
+     - beta multiplier with its rppd resistor as one straight bar, NMOS and PMOS mirror rows of single-finger units symmetric about their centres with a dummy at each end, the start-up devices
+
+The drawn leaves take 46,300 um2, so with the sample-and-hold, the shifters and the drivers the channel will exceed its area budget of 0.05 mm2. The array takes most of it, since its pitch and its ring of dummies double the area of its 32 units.
+
+The array's centroid makes a linear gradient of capacitance leave the ratio at exactly 32. The extraction gives the island 1.87 fF to out, 60.7 fF to units (1.96 fF a unit against 1.87 fF on C0, about +0.01 % on the ratio) and 76.3 fF to vss, besides C0 and the 31 units. Its couplings to the gain-control nets in ota_switches are rst 0.0365 fF, rstb 0.0490 fF, sh 0.0260 fF and shb 0.0302 fF.
 
 .. image:: ota_core_layout.png
+
+.. image:: cap_array_layout.png
+
+.. image:: comparator_layout.png
+
+.. image:: bias_gen_layout.png
 
 Rows not met
 ------------

@@ -164,13 +164,22 @@ Out under a units plate
    Out first ran on Metal3 under a 3 um vss strip on Metal4, beneath a unit, and the extraction gave 0.62 fF from out to units. In high gain that capacitance acts as feedback, and S_short leaves its charge on units at the trip, about 0.6 fC by hand. The extraction counts fringe out to about 9 um, so out now runs on Metal1 under a Metal2 vss plate 9 um each side, and no out to units coupling is extracted.
 
 Units bus load on the island
-   Units sits on the island through S_short in high gain. With a Metal4 bus under each row of units, units to vss extracted as 255 fF and the stretch noise read 1201.4 e- at slow 70 C, over the 1200 e- stretch. Joining the bottom plates with Metal5 bridges brought it to 202 fF and the noise to 1194.9 e-. The estimates on the schematic (120 fF on units and 60 fF on the island) were low, mostly for the plates' own area and edges to the substrate.
+   Units sits on the island through S_short in high gain. With a Metal4 bus under each row of units, units to vss extracted as 255 fF and the stretch noise read 1201.4 e- at slow 70 C, over the 1200 e- stretch (a single-corner noise run while the array was drawn, whose folder was not kept). Joining the bottom plates with Metal5 bridges brought it to 202 fF and the noise to 1194.9 e-. The estimates on the schematic (120 fF on units and 60 fF on the island) were low, mostly for the plates' own area and edges to the substrate.
 
 Bias generator layout
    The mirror devices are single-finger units in an NMOS row and a PMOS row, each row symmetric about its centre with a dummy at each end. xm2 (k = 4) is eight fingers of the unit's 2 um, and each 0.4-unit output has two fingers. The narrower xm2 fingers raised the unit by 2.1 %, so the rppd was lengthened from 42.6 um to 43.2 um, which gives 5.28 uA out of ibp_sh at typ and 4.25 uA at ss 3.0 V 0 C, as before within 0.4 % (schematic start-up runs).
 
 Start-up fault on the drawn generator
    The channel simulates the generator's extraction, so a fault written as a patch of its schematic moved nothing but LVS. A patch of the layout script alone can't be built either, because make extracted stops when the layout fails LVS. The planted fault therefore drops xs3 from the layout script and the schematic together, and the extraction that the channel simulates has no start-up pull-down.
+
+Comparator layout and its trip point
+   The first drawn preamplifier ran az on a routing track beside inp, which gave inp 2.6 fF of coupling to az against 0.7 fF for inn, so the release of az kicked the two stored inputs unequally. az now runs on Metal2 below the substrate tie and couples 0.029 fF to each input. The two preamplifier outputs were first loaded unequally (5.7 fF and 8.8 fF) and now sit side by side between two nbias tracks (9.18 fF and 8.86 fF). In the latch, the q and qb tracks first ran straight across and loaded xa and xb unequally, so both cross-coupled pairs now change tracks at the axis, and xa and xb read 7.59 fF and 7.64 fF. Each of these moved the trip point by a few tenths of a millivolt in runs of a copy of the compare deck with a ramp of 0.075 mV/us, made outside the repository. The compare bench reads an offset of 0.0 mV at typ and slow and 0.5 mV at fast on the extraction, against 0.5 mV at typ on the schematic (single-corner compare runs while the layout was built). One asymmetry is left unexplained: az couples 0.030 fF to d1 and 0.003 fF to d2.
+
+Preamplifier loop judged in two configurations
+   The channel's loop bench and the comparator's own configuration include one fixture (benches/preamp_fixture.spice) and one set of ac runs (benches/preamp_runs.spice), and wardscan.loop checks the fixture's copy of the comparator level against spice/comparator.spice. The preamplifier deck keeps the latch as the preamplifier's load. The two decks read 99.935 and 99.933 degrees at typ 0 C, a difference that was not traced and lies in the other outputs of the bias generator and the loop deck's operating-point options.
+
+Resistor body of the bias generator
+   Magic extracts the rppd body of the drawn generator as a node of its own, tied off through 1e15 Ohm, so its 5.7 fF to vss does not load ns in the simulation as it does in silicon. The start-up and every row were judged with the extraction as it is.
 
 Benches
 -------
@@ -200,7 +209,7 @@ CPU time of CI under oversubscription
    The clean-clone run of commit 6ba9a3e, with the model, agreement, logic and flow benches in, took 11,317 core-seconds against the 10,000 budget. signoff ran 8 benches at once and the frame and agreement benches ran their frames side by side, up to a load average of 37 on 8 cores, and a bench's CPU time rose by about half (the agreement bench took 847 core-seconds at typ alone and 1,239 beside other runs). .ci/run now has each bench run its simulations one after another, and the run of commit 13d3ef7 gave the same table in 8,087 core-seconds and 24 min 27 s.
 
 Settling read after the held level was fixed
-   The frame bench read OUT's settling error when each track opened, but with bottom-plate sampling the held level is fixed when the clamp releases the top plate, a cycle earlier, and at slow the figures read 1.4 mV to 3.0 mV on the track's own kick. They are now taken at each clamp's release. What remains at slow is a part common to every frame of a gain (460 uV at the reset sample and -1030 uV at the signal sample of the high-gain dark frame), which the dark frames remove, and a part that grows with the current. The bench prints the second as a lag of OUT's ramp against the frame's dark frame, and it reads 39 ns to 48 ns at the reset sample in every frame at typ, slow and fast and 41 ns to 190 ns at the high-gain signal samples (single-corner frame bench runs of this change). A fixed lag is linear in the charge, so the fitted gain takes it up.
+   The frame bench read OUT's settling error when each track opened, but with bottom-plate sampling the held level is fixed when the clamp releases the top plate, a cycle earlier, and at slow the figures read 1.4 mV to 3.0 mV on the track's own kick. They are now taken at each clamp's release. What remains at slow is a part common to every frame of a gain (441 uV at the reset sample and -949 uV at the signal sample of the high-gain dark frame), which the dark frames remove, and a part that grows with the current. The bench prints the second as a lag of OUT's ramp against the frame's dark frame. It reads 39 ns to 50 ns at every reset sample, and 34 ns to 174 ns at the high-gain signal samples, largest at slow, where it grows with the current (82 ns, 102 ns and 174 ns at 0.2 nA, 0.8 nA and 1.8 nA). The high-gain frames' errors against the threshold charge stay within 0.024 % at every corner, so the fitted gain takes up what the lags leave on the held levels (CI run of commit 0d5f49f).
 
 Late frame's error and the simulator's tolerance
    With the pixel's ratio calibrated, the frame that switches on the last strobe still read 1.02 fC at slow with the array's estimated loads, and 0.39 fC at slow and 0.92 fC at fast with the drawn array, against a limit of 1 fC. The same six frames that the figure is read from (the two dark frames, the two high-gain frames, the late frame and the calibration frame) gave -0.23 fC at slow and 0.18 fC at fast at reltol 1e-4 instead of 1e-3, and each frame alone, run at the tighter tolerance among the others at 1e-3, moved the figure by up to 0.5 fC (frame bench runs at slow and fast on copies of this change). The error was the integration's, not the circuit's, so those six frames run at reltol 1e-4, which costs about two thirds more time for each of them. The other three frames stay at 1e-3, since only the function rows read them.
